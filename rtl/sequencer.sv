@@ -1,0 +1,81 @@
+// =============================================================================
+// sequencer.sv    spinning-phase sequencer of the Hall path
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    output logic sense1,
+    output logic sense2,
+    output logic bias,
+    output logic demod,
+    output logic ripple1,
+    output logic ripple2,
+    output logic settle
+);
+
+    // -------------------------------------------------------------------------
+    // Timing
+    // -------------------------------------------------------------------------
+
+    localparam int HALF_CYCLES   = 128;
+    localparam int GAP_CYCLES    = 2;
+    localparam int BLANK_CYCLES  = 8;
+    localparam int SETTLE_PERIODS = 4;
+
+    logic [7:0] count;
+    logic [7:0] count_next;
+    logic [2:0] periods;
+
+    assign count_next = count + 8'd1;
+
+    // counters
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count   <= 8'd0;
+            periods <= 3'd0;
+        end else begin
+            count <= count_next;
+            if (count == 8'd255 && periods != SETTLE_PERIODS[2:0])
+                periods <= periods + 3'd1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Phases
+    // -------------------------------------------------------------------------
+
+    // Each output is registered from the next count, so that it changes on the
+    // same edge as the counter and never glitches.
+    logic       phase_next;
+    logic [6:0] position_next;
+    logic       bias_next;
+
+    assign phase_next    = count_next[7];
+    assign position_next = count_next[6:0];
+    // bias leads the phase by one cycle, the middle of the two-cycle gap
+    assign bias_next     = count_next[7] ^ (count_next[6:0] == 7'd127);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sense1  <= 1'b1;
+            sense2  <= 1'b0;
+            bias    <= 1'b0;
+            demod   <= 1'b0;
+            ripple1 <= 1'b0;
+            ripple2 <= 1'b0;
+            settle  <= 1'b1;
+        end else begin
+            sense1  <= !phase_next && position_next < (HALF_CYCLES - GAP_CYCLES);
+            sense2  <=  phase_next && position_next < (HALF_CYCLES - GAP_CYCLES);
+            bias    <= bias_next;
+            demod   <= phase_next;
+            ripple1 <= !phase_next && position_next >= BLANK_CYCLES;
+            ripple2 <=  phase_next && position_next >= BLANK_CYCLES;
+            settle  <= periods != SETTLE_PERIODS[2:0];
+        end
+    end
+
+endmodule
