@@ -59,6 +59,20 @@ def test_dc_gain_loop_with_two_poles():
     assert 45 < margin < 60
 
 
+def test_small_lead_at_the_start_is_kept():
+    # zero at 10 Hz under a pole at 20 Hz: about +2.9 deg of lead at 1 Hz
+    loop = 3 * (1 + S / (2 * math.pi * 10)) / (1 + S / (2 * math.pi * 20)) / (1 + S / (2 * math.pi * 1e5))
+    margin = phase_margin(FREQUENCY, loop)
+    crossing = 1e5 * math.sqrt(35)
+    expected = 180 - math.degrees(math.atan(crossing / 1e5))
+    assert margin == pytest.approx(expected, abs=1.0)
+
+
+def test_positive_feedback_at_dc_is_caught():
+    loop = -1000 / (1 + S / (2 * math.pi * 1e3))
+    assert phase_margin(FREQUENCY, loop) < 5
+
+
 def test_loop_above_one_at_the_end_fails():
     with pytest.raises(MeasureError):
         phase_margin(FREQUENCY, 1e12 / S)
@@ -248,3 +262,145 @@ def test_unsettled_record_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasureError):
         settling_time(time, time * 1e6, 0.0, 0.1, 0.01)
+
+
+# ------------------------------------------------------------------------------
+# Noise rawfile
+# ------------------------------------------------------------------------------
+
+from measure import read_ascii_raw, white_floor_output  # noqa: E402
+
+
+def test_white_floor_removes_only_chopped_flicker():
+    names, table = read_ascii_raw(CASES / "noise_raw" / "noise.raw")
+    frequency, output = white_floor_output(names, table, ["x1.xccia"])
+    assert frequency[0] == pytest.approx(100)
+    # 66 less 25 of ccia flicker leaves 41; the coil's flicker stays
+    assert output[0] == pytest.approx(math.sqrt(41), rel=1e-5)
+    assert output[1] == pytest.approx(math.sqrt(5), rel=1e-5)
+
+
+def test_unknown_chopped_instance_fails():
+    names, table = read_ascii_raw(CASES / "noise_raw" / "noise.raw")
+    with pytest.raises(MeasureError):
+        white_floor_output(names, table, ["x1.xccia", "x1.xinv"])
+
+
+def test_garbled_rawfile_fails():
+    with pytest.raises(MeasureError):
+        read_ascii_raw(CASES / "noise_garbled" / "noise.raw")
+
+
+def test_noise_script_known_answer():
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "noise_raw"))
+    result = subprocess.run([sys.executable, ROOT / "benches" / "post" / "noise.py", "x1.xccia"],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figure = float(result.stdout.split("noise_ut =")[1].split()[0])
+    # density/gain falls from sqrt(41)/200 to sqrt(5)/200 between the two points
+    grid = np.logspace(2, 6, 2000)
+    density = np.interp(np.log10(grid), [2, 6], [math.sqrt(41) / 200, math.sqrt(5) / 200])
+    expected = math.sqrt(np.trapezoid(density ** 2, grid)) * 1e3
+    assert figure == pytest.approx(expected, rel=0.01)
+
+
+def test_noise_script_fails_on_garbled_rawfile():
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "noise_garbled"))
+    result = subprocess.run([sys.executable, ROOT / "benches" / "post" / "noise.py", "x1.xccia"],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "noise_ut" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Channel window script
+# ------------------------------------------------------------------------------
+
+def write_channel(folder, settle_low_at, offset_v, ripple_v):
+    time = np.linspace(0, 2.5e-3, 25001)
+    output = offset_v + ripple_v * np.cos(2 * math.pi * 1e4 * time)
+    supply = 3.5e-3 + 0.5e-3 + 0 * time
+    plate = 0.5e-3 + 0 * time
+    settle = np.where(time < settle_low_at, 1.2, 0.0)
+    vddl = 1.2 + 0 * time
+    small = 0.1 * np.sin(2 * math.pi * 1e4 * time)
+    rows = np.column_stack([time, output, supply, plate, settle, vddl, small, small, small])
+    np.savetxt(folder / "channel.txt", rows)
+
+
+def run_channel(folder, start="1.6e-3"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, ROOT / "benches" / "post" / "channel.py", start],
+                          env=environment, capture_output=True, text=True)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("offset_v", [0.02, -0.02])
+def test_channel_known_answer(tmp_path, offset_v):
+    write_channel(tmp_path, 0.4e-3, offset_v, 0.004)
+    result = run_channel(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["offset_ut"] == pytest.approx(offset_v / 200 * 1e6, abs=0.5)
+    assert values["ripple_ut"] == pytest.approx(20, abs=0.5)
+    assert values["supply_ma"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_channel_fails_with_settle_in_window(tmp_path):
+    write_channel(tmp_path, 2.0e-3, 0.0, 0.0)
+    result = run_channel(tmp_path)
+    assert result.returncode != 0
+    assert "offset_ut" not in result.stdout
+
+
+def test_channel_fails_on_short_record(tmp_path):
+    write_channel(tmp_path, 0.4e-3, 0.0, 0.0)
+    result = run_channel(tmp_path, start="2.0e-3")
+    assert result.returncode != 0
+
+
+from measure import periodic_difference  # noqa: E402
+
+
+def test_step_through_ripple_and_spikes():
+    period = 100e-6
+    time = np.linspace(0, 2e-3, 400001)
+    ripple = 0.03 * np.sin(2 * math.pi * time / period)
+    # output spikes at each phase edge, smoothed by the combiner
+    phase = np.mod(time, period / 2)
+    spikes = 0.5 * np.exp(-0.5 * (np.minimum(phase, period / 2 - phase) / 100e-9) ** 2)
+    tau = 150e-9
+    step_time = 1.525e-3
+    step = 0.2 * (1 - np.exp(-np.maximum(time - step_time, 0.0) / tau))
+    relative, response = periodic_difference(time, ripple + spikes + step, step_time, period, 4)
+    settled = float(np.mean(response[relative > 3 * period]))
+    assert settled == pytest.approx(0.2, rel=0.01)
+    assert settling_time(relative, response, 0.0, settled, 0.1 * settled) == pytest.approx(tau * math.log(10), rel=0.03)
+
+
+def test_step_needs_the_periods_before():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(MeasureError):
+        periodic_difference(time, time, 0.2e-3, 100e-6, 4)
+
+
+# ------------------------------------------------------------------------------
+# Gain-match trim search
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(ROOT / "benches"))
+import step  # noqa: E402
+
+
+@pytest.mark.parametrize("coil, hall, code", [(0.2, 0.2, 64), (0.22, 0.2, 89), (0.18, 0.2, 39)])
+def test_trim_code_matches_the_hall_gain_to_the_coil_gain(coil, hall, code):
+    # 250 units at code 64; 10 % more coil gain needs 275 units, code 89
+    assert step.trim_code(coil, hall) == code
+
+
+def test_trim_pins_are_binary_from_bit_zero():
+    assert step.trim_pins(64) == "0 0 0 0 0 0 vdd"
+    assert step.trim_pins(5) == "vdd 0 vdd 0 0 0 0"

@@ -63,16 +63,17 @@ def phase_margin(frequency, loop_gain):
     """Least phase margin over every unity crossing of a return ratio T.
 
     T is positive real at DC for ordinary negative feedback. The lowest
-    frequency's phase is taken in (-360, 0], so a loop of the wrong sign has
-    a negative margin instead of a large one.
+    frequency's phase is taken in (-315, 45], so a small lead from a zero
+    stays a lead while an integrator of the wrong sign (+90) reads as -270
+    and gets a negative margin instead of a large one.
     """
     magnitude = np.abs(loop_gain)
     phase = np.unwrap(np.angle(loop_gain))
     start = math.degrees(phase[0])
     shift = 0.0
-    while start + shift > 0:
+    while start + shift > 45:
         shift -= 360.0
-    while start + shift <= -360:
+    while start + shift <= -315:
         shift += 360.0
     phase_deg = np.degrees(phase) + shift
     level = np.log10(magnitude)
@@ -202,6 +203,102 @@ def settling_time(time, signal, start, final, band):
     edge = band if abs(following) <= band and previous > 0 else -band
     share = (edge - previous) / (following - previous)
     return time[index] + share * (time[index + 1] - time[index]) - start
+
+
+# ------------------------------------------------------------------------------
+# ASCII rawfile
+# ------------------------------------------------------------------------------
+
+def read_ascii_raw(path):
+    """Variable names and real columns of one plot written by ngspice `write`."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    header = {}
+    names = []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("Variables:"):
+            count = int(header["No. Variables"])
+            for offset in range(1, count + 1):
+                fields = lines[index + offset].split("\t")
+                fields = [field for field in fields if field != ""]
+                if len(fields) < 3 or int(fields[0]) != offset - 1:
+                    raise MeasureError(f"{path}: bad variable line {index + offset + 1}")
+                names.append(fields[1])
+            index += count + 1
+            continue
+        if line.startswith("Values:"):
+            index += 1
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip()] = value.strip()
+        index += 1
+    else:
+        raise MeasureError(f"{path}: no Values section")
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path}: complex data, expected real")
+    points = int(header.get("No. Points", "-1"))
+    values = []
+    for line in lines[index:]:
+        for field in line.split():
+            values.append(field)
+    count = len(names)
+    if points <= 0 or count == 0 or len(values) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(values)} values for {points} points of {count} variables")
+    table = np.empty((points, count))
+    for point in range(points):
+        row = values[point * (count + 1):(point + 1) * (count + 1)]
+        if int(row[0]) != point:
+            raise MeasureError(f"{path}: point {point} out of order")
+        try:
+            table[point] = [float(value) for value in row[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}: not a number at point {point}")
+    return names, table
+
+
+def is_flicker(name):
+    return name.endswith("_flicker") or "1/f" in name
+
+
+def white_floor_output(names, table, chopped):
+    """Output noise density with the flicker parts of chopped instances removed.
+
+    chopped holds instance paths such as x1.xccia; a generator belongs to one
+    when its name continues the path with a dot.
+    """
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise MeasureError("noise data lacks frequency or onoise_spectrum")
+    total = table[:, names.index("onoise_spectrum")] ** 2
+    prefixes = tuple(f"onoise_n.{path}." for path in chopped)
+    found = set()
+    for column, name in enumerate(names):
+        if is_flicker(name) and name.startswith(prefixes):
+            total = total - table[:, column] ** 2
+            found.update(path for path in chopped if name.startswith(f"onoise_n.{path}."))
+    missing = set(chopped) - found
+    if missing:
+        raise MeasureError("no flicker generators found under " + ", ".join(sorted(missing)))
+    return table[:, names.index("frequency")], np.sqrt(np.maximum(total, 0.0))
+
+
+def periodic_difference(time, signal, step_time, period, periods, points_per_period=10000):
+    """signal(t) - signal(t - periods * period) on a grid from step_time.
+
+    Ripple and switching spikes that repeat every period cancel, and what
+    is left is the response to whatever changed at step_time.
+    """
+    span = periods * period
+    if time[0] > step_time - span or time[-1] < step_time + span * (1 - 1e-9):
+        raise MeasureError("record does not cover the periods before and after the step")
+    grid = np.linspace(step_time, step_time + span, periods * points_per_period + 1)
+    now = np.interp(grid, time, signal)
+    before = np.interp(grid - span, time, signal)
+    return grid - step_time, now - before
 
 
 def fail(message):

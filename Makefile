@@ -1,0 +1,51 @@
+# ==============================================================================
+# Makefile    build, simulate and sign off the channel
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/coilsense.toml
+RTL     := rtl/sequencer.sv
+VVP     := build/rtl/sequencer.vvp
+
+.PHONY: all rtl synth test measure signoff channel pending clean
+
+all: rtl synth
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# synthesis check of the sequencer, generic cells
+synth: build/rtl/sequencer_synth.json
+
+build/rtl/sequencer_synth.json: $(RTL)
+	@mkdir -p $(dir $@)
+	yosys -q -p "read_slang $(RTL); synth -top sequencer; check -assert; write_json $@"
+
+# ------------------------------------------------------------------------------
+# Verification
+# ------------------------------------------------------------------------------
+
+test: measure signoff
+
+measure:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# the whole channel spinning at typical
+channel: all
+	signoff sim $(CONFIG) channel --corner tt
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

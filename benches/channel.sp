@@ -1,0 +1,58 @@
+* ==============================================================================
+* channel.sp    whole channel spinning: offset, ripple and supply current
+* ==============================================================================
+
+.param field_mt = 0
+
+.include $ROOT/benches/models/hall_plate.spice
+.include $ROOT/benches/models/coil.spice
+.include $ROOT/benches/models/fixture.spice
+.include $ROOT/benches/models/sequencer.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuits/channel.spice
+
+Vdd    vdd   0  {vdd}
+Vddl   vddl  0  {vddl}
+
+* ------------------------------------------------------------------------------
+* Sequencer
+* ------------------------------------------------------------------------------
+
+Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
+
+* ------------------------------------------------------------------------------
+* Sensors and load
+* ------------------------------------------------------------------------------
+
+Vfield field 0  {field_mt}
+Xplate plate_a plate_b plate_c plate_d field hall_plate
+Vha    hall_a plate_a 0
+Vhb    hall_b plate_b 0
+Vhc    hall_c plate_c 0
+Vhd    hall_d plate_d 0
+Xcoil  coil_p coil_n field coil
+Xload  out_p out_n adc_load
+
+* gain-match trim at the nominal code 64
+Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle
++      0 0 0 0 0 0 vdd
++      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
+
+.options method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(out_p) v(out_n) i(Vdd) i(Vddl) i(Vha) i(Vhb) i(Vhc) i(Vhd) v(settle) v(vddl)
++ v(xdut.voh_p) v(xdut.voh_n) v(xdut.amp_p) v(xdut.amp_n) v(xdut.inv_p) v(xdut.inv_n)
+tran 100n 2.5m 0 100n
+let output = v(out_p) - v(out_n)
+let supply = -i(Vdd) - i(Vddl)
+let plate = (abs(i(Vha)) + abs(i(Vhb)) + abs(i(Vhc)) + abs(i(Vhd))) / 2
+let voh = v(xdut.voh_p) - v(xdut.voh_n)
+let ccia = v(xdut.amp_p) - v(xdut.amp_n)
+let inverting = v(xdut.inv_p) - v(xdut.inv_n)
+wrdata channel.txt output supply plate v(settle) v(vddl) voh ccia inverting
+.endc
+
+.end

@@ -1,0 +1,44 @@
+* ==============================================================================
+* fixture.spice    shared bench surroundings of the channel
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Phases held in phase 1
+* ------------------------------------------------------------------------------
+
+* sense1 high, bias and demod in phase 1, ripple loop blanked, settle low,
+* through the same kit buffers that carry the sequencer outputs
+.subckt held_phases vddl vss sense1 sense2 bias demod ripple1 ripple2 settle
+Xsense1  sense1  vddl vddl vss sg13g2_buf_2
+Xsense2  sense2  vss  vddl vss sg13g2_buf_2
+Xbias    bias    vss  vddl vss sg13g2_buf_2
+Xdemod   demod   vss  vddl vss sg13g2_buf_2
+Xripple1 ripple1 vss  vddl vss sg13g2_buf_2
+Xripple2 ripple2 vss  vddl vss sg13g2_buf_2
+Xsettle  settle  vss  vddl vss sg13g2_buf_2
+.ends held_phases
+
+* ------------------------------------------------------------------------------
+* Sequencer output drivers
+* ------------------------------------------------------------------------------
+
+.subckt phase_drivers vddl vss q_sense1 q_sense2 q_bias q_demod q_ripple1 q_ripple2 q_settle
++ sense1 sense2 bias demod ripple1 ripple2 settle
+Xsense1  sense1  q_sense1  vddl vss sg13g2_buf_2
+Xsense2  sense2  q_sense2  vddl vss sg13g2_buf_2
+Xbias    bias    q_bias    vddl vss sg13g2_buf_2
+Xdemod   demod   q_demod   vddl vss sg13g2_buf_2
+Xripple1 ripple1 q_ripple1 vddl vss sg13g2_buf_2
+Xripple2 ripple2 q_ripple2 vddl vss sg13g2_buf_2
+Xsettle  settle  q_settle  vddl vss sg13g2_buf_2
+.ends phase_drivers
+
+* ------------------------------------------------------------------------------
+* ADC input
+* ------------------------------------------------------------------------------
+
+.subckt adc_load out_p out_n
+Cp    out_p 0     10p
+Cn    out_n 0     10p
+Rd    out_p out_n 50k
+.ends adc_load
