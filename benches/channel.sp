@@ -11,8 +11,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/channel.spice
 
-Vdd    vdd   0  {vdd}
-Vddl   vddl  0  {vddl}
+* power-up: the sequencer holds reset until 20 us
+Vdd    vdd   0  pwl(0 0 10u {vdd})
+Vddl   vddl  0  pwl(0 0 10u {vddl})
 
 * ------------------------------------------------------------------------------
 * Sequencer
@@ -38,14 +39,15 @@ Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle
 +      0 0 0 0 0 0 vdd
 +      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
 
-.options method=gear
+* XSPICE devices make ngspice cut trtol to 1, which nearly doubles the steps
+.options method=gear xtrtol=7
 
 .control
 set num_threads=1
 set wr_singlescale
 save v(out_p) v(out_n) i(Vdd) i(Vddl) i(Vha) i(Vhb) i(Vhc) i(Vhd) v(settle) v(vddl)
 + v(xdut.voh_p) v(xdut.voh_n) v(xdut.amp_p) v(xdut.amp_n) v(xdut.inv_p) v(xdut.inv_n)
-tran 100n 2.5m 0 100n
+tran 200n 2.5m 0 1u uic
 let output = v(out_p) - v(out_n)
 let supply = -i(Vdd) - i(Vddl)
 let plate = (abs(i(Vha)) + abs(i(Vhb)) + abs(i(Vhc)) + abs(i(Vhd))) / 2

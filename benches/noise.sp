@@ -24,10 +24,28 @@ Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle
 
 .control
 set num_threads=1
-noise v(out_p, out_n) Vfield dec 20 50 2meg
-setplot noise1
-set filetype=ascii
-write noise.raw
+* Newton alone does not find the operating point, so a short pseudo-transient
+* with steps fine enough for the level shifters leads it there
+optran 0 0 0 10n 50u 0
+* The ccia's virtual grounds have no DC path but its pseudo-resistors with
+* settle low, and the pseudo-transient can stop short of the real operating
+* point. Then the ccia inputs sit away from its outputs or the inverting stage
+* is driven apart, and the bench writes no data.
+op
+let error_p = abs(v(xdut.xccia.vgp) - v(xdut.amp_p))
+let error_n = abs(v(xdut.xccia.vgn) - v(xdut.amp_n))
+let ccia_error = (error_p gt error_n) * error_p + (error_p le error_n) * error_n
+let inverting_split = abs(v(xdut.inv_p) - v(xdut.inv_n))
+echo "note: held operating point, ccia input to output $&ccia_error V, inverting stage split $&inverting_split V"
+let held_ok = (ccia_error lt 0.03) * (inverting_split lt 0.5)
+if held_ok < 0.5
+  echo "error: the held operating point was not found"
+else
+  noise v(out_p, out_n) Vfield dec 20 50 2meg
+  setplot noise1
+  set filetype=ascii
+  write noise.raw
+end
 .endc
 
 .end

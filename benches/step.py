@@ -26,9 +26,10 @@ UNITS_AT_ZERO = 186
 # ------------------------------------------------------------------------------
 
 # The ripple loop has settled 5 time constants after settle falls at the slow
-# corner, so 1.7 ms. Half periods start 2.05 us after the reset release.
+# corner, so 1.7 ms. With reset released at 20 us, half periods start at
+# 19.92 us plus whole multiples of 50 us.
 LOOP_SETTLED = 1.7e-3
-HALF_START = 2.05e-6
+HALF_START = 19.921875e-6
 STEP_TIME = HALF_START + 34 * PERIOD / 2 + PERIOD / 4
 STEP_PERIODS = 4
 PLUS_TIME = STEP_TIME + STEP_PERIODS * PERIOD + 3e-6
@@ -49,15 +50,27 @@ DECK_HEAD = """* step bench: {title}
 .include {pdk}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include {root}/circuits/channel.spice
 
-Vdd    vdd   0  {{vdd}}
-Vddl   vddl  0  {{vddl}}
+{supplies}
 Xplate hall_a hall_b hall_c hall_d field hall_plate sens={hall}
 Xcoil  coil_p coil_n field coil sens={coil}
 Xload  out_p out_n adc_load
 Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle
 +      {trim}
 +      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
-.options method=gear
+.options method=gear xtrtol=7
+"""
+
+STEADY = """Vdd    vdd   0  {vdd}
+Vddl   vddl  0  {vddl}"""
+
+# transients start from power-up, with the sequencer in reset until 20 us
+RAMP = """Vdd    vdd   0  pwl(0 0 10u {vdd})
+Vddl   vddl  0  pwl(0 0 10u {vddl})"""
+
+# Newton alone does not find the operating point, so a short pseudo-transient
+# with steps fine enough for the level shifters leads it there.
+CONTROL = """.control
+optran 0 0 0 10n 50u 0
 """
 
 
@@ -74,10 +87,11 @@ def prepare(folder):
     (folder / "sequencer.spice").write_text(text.replace("$ROOT", str(ROOT)))
 
 
-def deck_head(folder, title, code, hall, coil):
+def deck_head(folder, title, code, hall, coil, supplies):
     return DECK_HEAD.format(title=title, header=os.environ["SIGNOFF_HEADER"],
                             netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, folder=folder,
-                            pdk=PDK, hall=hall, coil=coil, trim=trim_pins(code))
+                            pdk=PDK, hall=hall, coil=coil, trim=trim_pins(code),
+                            supplies=supplies)
 
 
 def simulate(folder, name, text):
@@ -97,11 +111,10 @@ def simulate(folder, name, text):
 
 def coil_gain(folder):
     """Coil path gain in V/mT from .ac at 50 kHz, Hall plate silent."""
-    text = deck_head(folder, "coil gain", NOMINAL_CODE, 0, 1) + """
+    text = deck_head(folder, "coil gain", NOMINAL_CODE, 0, 1, STEADY) + f"""
 Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle held_phases
 Vfield field 0 dc 0 ac 1
-.control
-ac dec 10 40k 60k
+{CONTROL}ac dec 10 40k 60k
 let response = v(out_p) - v(out_n)
 wrdata coil_gain.txt response
 .endc
@@ -109,20 +122,23 @@ wrdata coil_gain.txt response
 """
     simulate(folder, "coil_gain", text)
     frequency, response = read_response(folder / "coil_gain.txt")
-    return float(np.interp(5e4, frequency, np.abs(response)))
+    magnitude = float(np.interp(5e4, frequency, np.abs(response)))
+    in_phase = float(np.interp(5e4, frequency, response.real))
+    # the coil path must follow the field, as the Hall path does
+    return magnitude if in_phase > 0 else -magnitude
 
 
 def hall_gain(folder):
     """Hall path gain in V/mT from a spinning transient at +-2 mT."""
     field = (f"pwl(0 {HALL_FIELD_MT} {REVERSAL_TIME} {HALL_FIELD_MT} "
              f"{REVERSAL_TIME + 10e-6} {-HALL_FIELD_MT})")
-    text = deck_head(folder, "Hall gain", NOMINAL_CODE, 1, 0) + f"""
+    text = deck_head(folder, "Hall gain", NOMINAL_CODE, 1, 0, RAMP) + f"""
 Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
 Vfield field 0 {field}
 .control
 set wr_singlescale
 save v(out_p) v(out_n)
-tran 100n {HALL_END} 0 100n
+tran 200n {HALL_END} 0 1u uic
 let output = v(out_p) - v(out_n)
 wrdata hall_gain.txt output
 .endc
@@ -136,6 +152,8 @@ wrdata hall_gain.txt output
 
 
 def trim_code(coil, hall):
+    if coil <= 0 or hall <= 0:
+        raise MeasureError(f"a path does not follow the field: coil {coil:.4g}, Hall {hall:.4g} V/mT")
     units = (UNITS_AT_ZERO + NOMINAL_CODE) * coil / hall
     return int(round(units - UNITS_AT_ZERO))
 
@@ -149,13 +167,13 @@ def step_run(folder, code):
     ramp = 2e-6
     field = (f"pwl(0 0 {STEP_TIME} 0 {STEP_TIME + edge} 1 {PLUS_TIME} 1 "
              f"{PLUS_TIME + ramp} 5 {MINUS_TIME} 5 {MINUS_TIME + ramp} -5)")
-    text = deck_head(folder, "step", code, 1, 1) + f"""
+    text = deck_head(folder, "step", code, 1, 1, RAMP) + f"""
 Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
 Vfield field 0 {field}
 .control
 set wr_singlescale
 save v(out_p) v(out_n) v(xdut.voh_p) v(xdut.voh_n)
-tran 100n {END_TIME} 0 100n
+tran 200n {END_TIME} 0 1u uic
 let output = v(out_p) - v(out_n)
 let voh = v(xdut.voh_p) - v(xdut.voh_n)
 wrdata step.txt output voh
@@ -185,9 +203,10 @@ def main():
         prepare(folder)
         coil = coil_gain(folder)
         hall = hall_gain(folder)
-        code = trim_code(coil, hall)
         print(f"note: coil path {coil * 1e3:.2f} V/T, Hall path {hall * 1e3:.2f} V/T at code "
-              f"{NOMINAL_CODE}, trim code {code}")
+              f"{NOMINAL_CODE}")
+        code = trim_code(coil, hall)
+        print(f"note: trim code {code}")
         if not 0 <= code <= 127:
             raise MeasureError(f"gain-match trim needs code {code}, outside 0 to 127")
         settle, gain, settled, peak_voh = step_run(folder, code)

@@ -33,6 +33,8 @@ Xspin    vss ihall hall_a hall_b hall_c hall_d b1 b2 s1 s2 sw_p sw_n spin_switch
 Xccia    vdd vss ib_ccia vcm sw_p sw_n amp_p amp_n rst rst_b ccia
 Xdemod   amp_p amp_n dem_p dem_n d1 d1_b d2 d2_b demodulator
 Xinv     vdd vss ib_inv vcm dem_p dem_n sum_p sum_n inv_p inv_n d1 d1_b d2 d2_b inverting_stage
+* V_OH and the inverting stage output carry the field with the same sign, so
+* the buffered V_OH pair is crossed into the ripple loop to cancel it there.
 Xripple  vdd vss ib_ripple vcm inv_p inv_n vohb_n vohb_p sum_p sum_n
 +        r1 r1_b r2 r2_b d1 d1_b d2 d2_b ripple_loop
 
@@ -42,7 +44,9 @@ Xripple  vdd vss ib_ripple vcm inv_p inv_n vohb_n vohb_p sum_p sum_n
 
 Xgm      vdd vss ib_gm vcm coil_p coil_n voh_p voh_n coil_gm
 Xservo   vdd vss ib_servo vcm voh_p voh_n vohb_p vohb_n rst rst_b coil_servo
-Xcomb    vdd vss ib_comb vcm inv_n inv_p voh_p voh_n out_p out_n combiner
+* The combiner inverts both inputs, so the Hall pair and the V_OH pair are
+* each crossed into it, and out_p - out_n follows the field for both paths.
+Xcomb    vdd vss ib_comb vcm inv_n inv_p voh_n voh_p out_p out_n combiner
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -22,6 +22,10 @@ XMn2  lat   in_b vss  vss  sg13_hv_nmos w=10u l=0.45u ng=4 as=2.17p ad=1.74p ps=
 XMp1  lat_b lat  vdd  vdd  sg13_hv_pmos w=1u  l=0.9u  ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 XMp2  lat   lat_b vdd vdd  sg13_hv_pmos w=1u  l=0.9u  ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
 
+* estimated wiring of the latch nodes
+XWlat   lat   vss cparasitic c=5f
+XWlat_b lat_b vss cparasitic c=5f
+
 * ------------------------------------------------------------------------------
 * Output drivers
 * ------------------------------------------------------------------------------

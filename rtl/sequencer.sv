@@ -64,7 +64,9 @@ module sequencer (
             sense2  <= 1'b0;
             bias    <= 1'b0;
             demod   <= 1'b0;
-            ripple1 <= 1'b0;
+            // the ripple loop stays closed in phase 1, so that its
+            // integrator has a DC path while the channel is held in reset
+            ripple1 <= 1'b1;
             ripple2 <= 1'b0;
             settle  <= 1'b1;
         end else begin

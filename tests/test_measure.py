@@ -401,6 +401,12 @@ def test_trim_code_matches_the_hall_gain_to_the_coil_gain(coil, hall, code):
     assert step.trim_code(coil, hall) == code
 
 
+@pytest.mark.parametrize("coil, hall", [(-0.2, 0.2), (0.2, -0.2)])
+def test_trim_refuses_a_path_of_the_wrong_sign(coil, hall):
+    with pytest.raises(step.MeasureError):
+        step.trim_code(coil, hall)
+
+
 def test_trim_pins_are_binary_from_bit_zero():
     assert step.trim_pins(64) == "0 0 0 0 0 0 vdd"
     assert step.trim_pins(5) == "vdd 0 vdd 0 0 0 0"

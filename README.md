@@ -1,0 +1,74 @@
+# edehallcoilsense
+
+edehallcoilsense is a contactless current-sensing front end on IHP SG13G2 for a
+motor-control microcontroller. One channel measures the field of a phase
+conductor with two sensors: a spinning-current Hall plate carries DC to a few
+kHz with a low offset, and a pick-up coil carries the rest up to several MHz.
+Both paths end as currents in the virtual ground of one class-AB
+transimpedance combiner, whose R0 || C0 feedback sets a 2 kHz crossover. The
+output is 200 V/T differential over +-5 mT for the microcontroller's ADC.
+
+The ripple-reduction loop of the Hall path also senses the coil path's V_OH,
+a flat copy of the field above the servo corner, with the opposite sign. The
+field then cancels at the loop's integrator and only ripple is left, so the
+loop cuts no notch into the combined response near the spinning frequency.
+
+## 1 Block diagram
+
+    hall_a..d - spin_switch - ccia (x-100) - demodulator - inverting_stage (x-20) - R_L -+
+                  |                                           |  ^                        |
+              hall_bias (trim[6:0])                           +- ripple_loop -+           +- combiner - out_p/out_n
+                                                                 ^ (field-cancelling)     |   (R0 || C0)
+    coil_p/n - coil_gm (G_mc) - V_OH - C_AC ---------------------+------------------------+
+                                  +- coil_servo (buffers V_OH) --+
+    clk, rst_n (1.2 V) - sequencer - level shifters - phases of spin_switch, demodulator,
+                                                      inverting_stage, ripple_loop, ccia, coil_servo
+
+Each block is one hand-written SPICE subcircuit in `circuits/` on sg13_hv
+devices at 3.3 V, rppd and rhigh resistors and cap_cmim capacitors.
+`circuits/channel.spice` holds the instances only. The spinning-phase
+sequencer is synthesisable SystemVerilog in `rtl/sequencer.sv`. The Hall plate
+and the coil are bench models in `benches/models/`, outside the IP.
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The simulations need the tools of this machine image: ngspice with its
+d_cosim code model, Icarus Verilog, Yosys with read_slang, and the IHP SG13G2
+kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool and must be
+installed. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed is on the pending list.
+
+Build the views and run the whole channel spinning at typical:
+
+    make channel
+
+Run the measurement tests and the sign-off of every configuration:
+
+    make test
+
+`signoff/pending` lists every row that is not met yet and every part that is
+not built yet, each with its reason. CI prints it after the sign-off.
+
+## 4 Simulation notes
+
+The transient benches start from a supply ramp with `uic`, with the
+sequencer in reset until 20 us, because the operating point of the whole
+channel with its phases at their power-up levels is not found by ngspice.
+The sequencer runs in Icarus through d_cosim, clocked by a digital oscillator
+so that the analog solver meets the clock events without resolving clock
+edges of its own. In reset the sequencer holds the ripple loop closed in
+phase 1, because a blanked integrator has no DC path.
+
+The held-phase benches (bandwidth, noise) hold the ripple loop closed in
+phase 1 for the same reason, and reach their operating point through a short
+pseudo-transient. With settle low the ccia's inputs have no DC path but its
+pseudo-resistors, and that pseudo-transient can stop short of the real
+operating point. Each held bench therefore checks that the ccia's inputs sit
+at its outputs and that the inverting stage is not driven apart, and writes
+no data otherwise.
+
+CPU_TABLE
