@@ -7,7 +7,7 @@ CONFIG  := signoff/coilsense.toml
 RTL     := rtl/sequencer.sv
 VVP     := build/rtl/sequencer.vvp
 
-.PHONY: all rtl synth test measure signoff channel pending clean
+.PHONY: all rtl synth test measure signoff channel ripple-field pending clean
 
 all: rtl synth
 
@@ -43,6 +43,10 @@ signoff: all
 # the whole channel spinning at typical
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
+
+# the channel leaving reset with 5 mT present, held to the ripple limit
+ripple-field: all
+	signoff sim $(CONFIG) channel --corner tt --at field_mt=5
 
 pending:
 	@cat signoff/pending

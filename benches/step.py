@@ -114,9 +114,19 @@ def coil_gain(folder):
     text = deck_head(folder, "coil gain", NOMINAL_CODE, 0, 1, STEADY) + f"""
 Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle held_phases
 Vfield field 0 dc 0 ac 1
-{CONTROL}ac dec 10 40k 60k
-let response = v(out_p) - v(out_n)
-wrdata coil_gain.txt response
+{CONTROL}op
+let error_p = abs(v(xdut.xccia.vgp) - v(xdut.amp_p))
+let error_n = abs(v(xdut.xccia.vgn) - v(xdut.amp_n))
+let ccia_error = (error_p gt error_n) * error_p + (error_p le error_n) * error_n
+let inverting_split = abs(v(xdut.inv_p) - v(xdut.inv_n))
+let held_ok = (ccia_error lt 0.03) * (inverting_split lt 0.5)
+if held_ok < 0.5
+  echo "error: the held operating point was not found"
+else
+  ac dec 10 40k 60k
+  let response = v(out_p) - v(out_n)
+  wrdata coil_gain.txt response
+end
 .endc
 .end
 """

@@ -12,8 +12,10 @@
 * follows 1/R of the coil path gain and stays nearly flat in temperature.
 XP1   bg_a pg   vdd  vdd  sg13_hv_pmos w=9u l=3u ng=6 as=2.61p ad=2.61p ps=18.6u pd=18.6u
 XP2   bg_b pg   vdd  vdd  sg13_hv_pmos w=9u l=3u ng=6 as=2.61p ad=2.61p ps=18.6u pd=18.6u
-XQ1   bg_a bg_a vss  vss  npn13G2 Nx=1
-XQ2   bg_e bg_e vss  vss  npn13G2 Nx=8
+* Self-heating is off: each transistor dissipates about 4 uW, and the model's
+* thermal node went NaN in a long channel transient and stopped it.
+XQ1   bg_a bg_a vss  vss  npn13G2 Nx=1 selft=0
+XQ2   bg_e bg_e vss  vss  npn13G2 Nx=8 selft=0
 * R1 sets the PTAT share, R2 the VBE share; R2/R1 tuned for a -2.5 % slope
 * of current over -40 to 105 C, which matches the +170 ppm/K of rppd.
 * R2b is 5 % below R2a so that the state with both transistors off, where the

@@ -108,8 +108,9 @@ These cases were found by reading, and the design answers each as listed.
      - medium
      - Rc 1 MOhm and Cint 16 pF (f0 1 kHz), so the loop needs about 1.4 V of
        integrator output.
-     - ripple_field row of the project's own rows: the channel bench leaving
-       reset at 5 mT, held to the ripple limit.
+     - the channel bench leaving reset at 5 mT (make ripple-field), to be
+       held to the ripple limit. It is not run yet and stands on the pending
+       list.
    * - A floating two-terminal coil has no DC path, and leakage walks the
        coil_gm gates to a rail.
      - medium
@@ -121,7 +122,8 @@ These cases were found by reading, and the design answers each as listed.
        through the whole settle time.
      - medium
      - The ccia is made stable in both states.
-     - stab_ccia runs with settle low and high and reports the lower margins.
+     - stab_ccia runs with settle low and high and reports the lower margins
+       (ccia_phase_margin and ccia_cm_phase_margin rows).
    * - A steady field is not cancelled at the ripple integrator (V_OH is AC
        coupled), so at the fast corner the Hall gain at DC droops against AC
        and the trim compensates wrongly.

@@ -5,15 +5,13 @@
 * clock of 2.56 MHz and rst_n released 20 us after the supplies start
 .subckt spinning_phases vddl vss sense1 sense2 bias demod ripple1 ripple2 settle
 
-* The clock is a digital source, so the analog solver only meets its events
-* and resolves no clock edges of its own.
-Vosc   osc_control vss 0
-Aclock osc_control clk_d clock
-.model clock d_osc(cntl_array=[-1 1] freq_array=[2.56e6 2.56e6] duty_cycle=0.5
-+      init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+* An analog clock, because a digital oscillator let Icarus run ahead of time
+* steps that ngspice later rejected ("time reversal" in the d_cosim shim).
+Vclk   clk   vss  pulse(0 {vddl} 100n 2n 2n 193.3125n 390.625n)
 
 Vrst   rst_n vss  pwl(0 0 20u 0 20.002u {vddl})
-Aedge  [rst_n] [rst_n_d] edge
+* one threshold, because an unknown band makes Icarus see two rising edges
+Aedge  [clk rst_n] [clk_d rst_n_d] edge
 .model edge adc_bridge(in_low={vddl/2} in_high={vddl/2})
 
 Aseq   [clk_d rst_n_d] [sense1_d sense2_d bias_d demod_d ripple1_d ripple2_d settle_d] sequencer

@@ -32,7 +32,32 @@ and the coil are bench models in `benches/models/`, outside the IP.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/coilsense.toml BENCH --corner
+CORNER` runs of the schematic netlists (no layout is drawn yet), made with the
+sources of this commit. Where a row also runs at -40 C and 105 C, the worst
+of the two is given. Rows that are not measured yet are on the pending list.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| trim_low | at most -25 % | -25.53 % | -25.52 % | -25.54 % | trim |
+| trim_high | at least 25 % | 25.14 % | 25.13 % | 25.15 % | trim |
+| trim_step | at most 1 % | 0.40 % | 0.40 % | 0.40 % | trim |
+| bias_startup | at most 20 us | 9.0 us | 10.3 us | 7.8 us | startup |
+| servo_corner (105 C) | at most 50 Hz | 16.5 Hz | 11.8 Hz | 25.1 Hz | servo |
+| ccia_phase_margin | at least 45 deg | 61.0 | 60.2 | 60.9 | stab_ccia |
+| ccia_cm_phase_margin | at least 45 deg | 56.4 | 58.2 | 53.9 | stab_ccia |
+| inverting_phase_margin | at least 45 deg | 83.8 | 83.8 | 84.1 | stab_inverting |
+| inverting_cm_phase_margin | at least 45 deg | 84.0 | 85.1 | 82.1 | stab_inverting |
+| integrator_phase_margin | at least 45 deg | 89.8 | 89.8 | 89.8 | stab_integrator |
+| integrator_cm_phase_margin | at least 45 deg | 112.0 | 113.0 | 111.1 | stab_integrator |
+| combiner_phase_margin | at least 45 deg | 89.0 | 90.0 | 87.5 | stab_combiner |
+| combiner_cm_phase_margin | at least 45 deg | 67.5 | 70.3 | 64.1 | stab_combiner |
+| servo_phase_margin | at least 45 deg | 64.2 | 60.3 | 66.7 | stab_servo |
+
+The stability rows of the ccia take the lower margin of settle low and settle
+high. The whole-channel rows (offset, ripple, supply current, gain, step
+settling, bandwidth, noise) are not measured in sign-off yet; the pending list
+gives the reason for each.
 
 ## 3 Use
 
@@ -71,4 +96,17 @@ operating point. Each held bench therefore checks that the ccia's inputs sit
 at its outputs and that the inverting stage is not driven apart, and writes
 no data otherwise.
 
-CPU_TABLE
+## 5 CPU time
+
+The long transients were timed on one core of this machine at tt.
+
+| Run | Simulated | CPU | Notes |
+|---|---|---|---|
+| channel, clock as analog pulse, before `xtrtol` | 100 us | 228 s | about 100 time points per microsecond |
+| channel, digital clock with `xtrtol=7` | 200 us | 143 s | stopped later by d_cosim "time reversal" errors |
+| channel as committed (analog clock, `xtrtol=7`) | 2.5 ms | more than 30 min | stopped by signoff at its 30-minute limit |
+| step, Hall-gain transient and step transient | 2.3 ms and 2.9 ms | not run to the end | the run stops at the held-phase coil gain |
+
+Slow and fast corners of the long transients have not been timed. The
+channel runs in sign-off stop at signoff's limit of 30 minutes a run, so the
+whole-channel rows are on the pending list.
