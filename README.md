@@ -32,27 +32,28 @@ and the coil are bench models in `benches/models/`, outside the IP.
 
 ## 2 Results
 
-The figures below come from `signoff sim signoff/coilsense.toml BENCH --corner
-CORNER` runs of the schematic netlists (no layout is drawn yet), made with the
-sources of this commit. Where a row also runs at -40 C and 105 C, the worst
-of the two is given. Rows that are not measured yet are on the pending list.
+The figures below come from the sign-off run of these sources
+(`signoff run signoff/coilsense.toml`, its spec/table.md and values.csv) on
+the schematic netlists, since no layout is drawn yet. Where a row also runs
+at -40 C and 105 C, the worse of the two is given. Rows that are not measured
+yet are on the pending list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| trim_low | at most -25 % | -25.53 % | -25.52 % | -25.54 % | trim |
-| trim_high | at least 25 % | 25.14 % | 25.13 % | 25.15 % | trim |
-| trim_step | at most 1 % | 0.40 % | 0.40 % | 0.40 % | trim |
-| bias_startup | at most 20 us | 9.0 us | 10.3 us | 7.8 us | startup |
-| servo_corner (105 C) | at most 50 Hz | 16.5 Hz | 11.8 Hz | 25.1 Hz | servo |
-| ccia_phase_margin | at least 45 deg | 61.0 | 60.2 | 60.9 | stab_ccia |
-| ccia_cm_phase_margin | at least 45 deg | 56.4 | 58.2 | 53.9 | stab_ccia |
-| inverting_phase_margin | at least 45 deg | 83.8 | 83.8 | 84.1 | stab_inverting |
-| inverting_cm_phase_margin | at least 45 deg | 84.0 | 85.1 | 82.1 | stab_inverting |
-| integrator_phase_margin | at least 45 deg | 89.8 | 89.8 | 89.8 | stab_integrator |
-| integrator_cm_phase_margin | at least 45 deg | 112.0 | 113.0 | 111.1 | stab_integrator |
-| combiner_phase_margin | at least 45 deg | 89.0 | 90.0 | 87.5 | stab_combiner |
-| combiner_cm_phase_margin | at least 45 deg | 67.5 | 70.3 | 64.1 | stab_combiner |
-| servo_phase_margin | at least 45 deg | 64.2 | 60.3 | 66.7 | stab_servo |
+| trim_low | at most -25 % | -25.53% | -25.52% | -25.54% | trim |
+| trim_high | at least 25 % | 25.14% | 25.13% | 25.15% | trim |
+| trim_step | at most 1 % | 0.3995% | 0.3993% | 0.3995% | trim |
+| bias_startup | at most 20 us | 8.96 us | 10.32 us | 7.845 us | startup |
+| servo_corner (105 C) | at most 50 Hz | 16.47 Hz | 11.83 Hz | 25.06 Hz | servo |
+| ccia_phase_margin | at least 45 deg | 61.02 | 60.17 | 60.93 | stab_ccia |
+| ccia_cm_phase_margin | at least 45 deg | 56.44 | 58.23 | 53.88 | stab_ccia |
+| inverting_phase_margin | at least 45 deg | 83.84 | 83.8 | 84.13 | stab_inverting |
+| inverting_cm_phase_margin | at least 45 deg | 84 | 85.1 | 82.1 | stab_inverting |
+| integrator_phase_margin | at least 45 deg | 89.81 | 89.83 | 89.79 | stab_integrator |
+| integrator_cm_phase_margin | at least 45 deg | 112 | 113 | 111 | stab_integrator |
+| combiner_phase_margin | at least 45 deg | 88.97 | 90.02 | 87.49 | stab_combiner |
+| combiner_cm_phase_margin | at least 45 deg | 67.53 | 70.29 | 64.13 | stab_combiner |
+| servo_phase_margin | at least 45 deg | 64.23 | 60.28 | 66.71 | stab_servo |
 
 The stability rows of the ccia take the lower margin of settle low and settle
 high. The whole-channel rows (offset, ripple, supply current, gain, step
@@ -109,4 +110,6 @@ The long transients were timed on one core of this machine at tt.
 
 Slow and fast corners of the long transients have not been timed. The
 channel runs in sign-off stop at signoff's limit of 30 minutes a run, so the
-whole-channel rows are on the pending list.
+whole-channel rows are on the pending list. The whole sign-off run took 41
+minutes on 8 cores, against the 30 minutes that CI aims at, most of it in
+those stopped channel runs.
