@@ -72,6 +72,9 @@ Build the views and run the whole channel spinning at typical:
 
     make channel
 
+At present this run stops at signoff's limit of 30 minutes, before the end of
+its 2.5 ms (section 5).
+
 Run the measurement tests and the sign-off of every configuration:
 
     make test
