@@ -109,6 +109,7 @@ The long transients were timed on one core of this machine at tt.
 | channel, clock as analog pulse, before `xtrtol` | 100 us | 228 s | about 100 time points per microsecond |
 | channel, digital clock with `xtrtol=7` | 200 us | 143 s | stopped later by d_cosim "time reversal" errors |
 | channel as committed (analog clock, `xtrtol=7`) | 2.5 ms | more than 30 min | stopped by signoff at its 30-minute limit |
+| the same tt deck in ngspice without a time limit | 2.5 ms | more than 70 min | ran without error but was not waited for to the end |
 | step, Hall-gain transient and step transient | 2.3 ms and 2.9 ms | not run to the end | the run stops at the held-phase coil gain |
 
 Slow and fast corners of the long transients have not been timed. The
