@@ -44,7 +44,7 @@ else
   noise v(out_p, out_n) Vfield dec 20 50 2meg
   setplot noise1
   set filetype=ascii
-  write noise.raw
+  write noise_spectra.txt
 end
 .endc
 

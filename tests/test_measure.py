@@ -272,7 +272,7 @@ from measure import read_ascii_raw, white_floor_output  # noqa: E402
 
 
 def test_white_floor_removes_only_chopped_flicker():
-    names, table = read_ascii_raw(CASES / "noise_raw" / "noise.raw")
+    names, table = read_ascii_raw(CASES / "noise_raw" / "noise_spectra.txt")
     frequency, output = white_floor_output(names, table, ["x1.xccia"])
     assert frequency[0] == pytest.approx(100)
     # 66 less 25 of ccia flicker leaves 41; the coil's flicker stays
@@ -281,14 +281,14 @@ def test_white_floor_removes_only_chopped_flicker():
 
 
 def test_unknown_chopped_instance_fails():
-    names, table = read_ascii_raw(CASES / "noise_raw" / "noise.raw")
+    names, table = read_ascii_raw(CASES / "noise_raw" / "noise_spectra.txt")
     with pytest.raises(MeasureError):
         white_floor_output(names, table, ["x1.xccia", "x1.xinv"])
 
 
 def test_garbled_rawfile_fails():
     with pytest.raises(MeasureError):
-        read_ascii_raw(CASES / "noise_garbled" / "noise.raw")
+        read_ascii_raw(CASES / "noise_garbled" / "noise_spectra.txt")
 
 
 def test_noise_script_known_answer():

@@ -22,7 +22,7 @@ def main():
         fail("name the chopped instances, for example x1.xccia")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        names, table = read_ascii_raw(folder / "noise.raw")
+        names, table = read_ascii_raw(folder / "noise_spectra.txt")
         frequency, output = white_floor_output(names, table, chopped)
         raw_output = table[:, names.index("onoise_spectrum")]
         raw_input = table[:, names.index("inoise_spectrum")]

@@ -29,7 +29,7 @@ def main():
         row[1] = row[2] / 200
         lines.append(f" {point}\t{row[0]:.6e}")
         lines += [f"\t{value:.6e}" for value in row[1:]]
-    Path(__file__).with_name("noise.raw").write_text("\n".join(lines) + "\n")
+    Path(__file__).with_name("noise_spectra.txt").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
