@@ -76,14 +76,17 @@ Vr2    rr2    0      dc {vdd/2}
 * With settle low the virtual grounds hang on the pseudo-resistors alone, and
 * Newton from zero does not find the operating point. Seeding it near the
 * settled one does.
-.nodeset v(xd.tail)=0.83 v(xd.pb)={vdd-1.08} v(xd.pcas)={vdd-1.5} v(xd.vcn)={vdd/2+0.8}
+.nodeset v(xd.tail)={vdd/2-0.82} v(xd.pb)={vdd-1.08} v(xd.pcas)={vdd-1.5} v(xd.vcn)={vdd/2+0.8}
 .nodeset v(xd.np)={vdd/2-0.18} v(xd.nn)={vdd/2-0.18} v(xd.vgp)={vdd/2} v(xd.vgn)={vdd/2}
 .nodeset v(xd.x1p)={vdd-0.86} v(xd.x1n)={vdd-0.86} v(xd.lp)={vdd-0.49} v(xd.ln)={vdd-0.49}
 .nodeset v(xd.pl)={vdd-1.09} v(xd.pr)={vdd-1.09} v(xd.ap)={vdd/2} v(xd.an)={vdd/2}
-.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xd.cm)={vdd/2} v(xd.ct)=0.72
-.nodeset v(xd.vpr)={vdd/2-1.03} v(xd.mrp)={vdd/2} v(xd.mrn)={vdd/2}
+.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xd.cm)={vdd/2} v(xd.ct)={vdd/2-1.02}
+.nodeset v(xd.vpr)={vdd/2-0.42} v(xd.mrp)={vdd/2} v(xd.mrn)={vdd/2}
 
-.options reltol=1e-4 method=gear
+* From the seeds, Newton takes a few hundred iterations to settle the
+* pseudo-resistor nodes. With the default limit of 100 ngspice falls back to a
+* pseudo-transient whose end is not the operating point.
+.options reltol=1e-4 method=gear itl1=1000
 
 .control
 set num_threads=1

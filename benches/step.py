@@ -2,23 +2,21 @@
 # step.py    gain-match trim, then the 1 mT step and full-scale gain
 # ==============================================================================
 
-import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
+from channel_deck import (NOMINAL_CODE, RAMP, deck_head, held_run, prepare,  # noqa: E402
+                          simulate)
 from measure import (MeasureError, fail, periodic_difference, read_response,  # noqa: E402
                      read_table, settling_time, window_figures)
 
-ROOT = Path.cwd()
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SPIN_HZ = 1e4
 PERIOD = 1 / SPIN_HZ
-NOMINAL_CODE = 64
 UNITS_AT_ZERO = 186
 
 # ------------------------------------------------------------------------------
@@ -40,69 +38,7 @@ REVERSAL_TIME = LOOP_SETTLED
 HALL_END = REVERSAL_TIME + 6e-4
 HALL_FIELD_MT = 2.0
 
-DECK_HEAD = """* step bench: {title}
-.include {header}
-.include {netlist}
-.include {root}/benches/models/hall_plate.spice
-.include {root}/benches/models/coil.spice
-.include {root}/benches/models/fixture.spice
-.include {folder}/sequencer.spice
-.include {pdk}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include {root}/circuits/channel.spice
-
-{supplies}
-Xplate hall_a hall_b hall_c hall_d field hall_plate sens={hall}
-Xcoil  coil_p coil_n field coil sens={coil}
-Xload  out_p out_n adc_load
-Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle
-+      {trim}
-+      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
-.options method=gear xtrtol=7
-"""
-
-STEADY = """Vdd    vdd   0  {vdd}
-Vddl   vddl  0  {vddl}"""
-
-# transients start from power-up, with the sequencer in reset until 20 us
-RAMP = """Vdd    vdd   0  pwl(0 0 10u {vdd})
-Vddl   vddl  0  pwl(0 0 10u {vddl})"""
-
-# Newton alone does not find the operating point, so a short pseudo-transient
-# with steps fine enough for the level shifters leads it there.
-CONTROL = """.control
-optran 0 0 0 10n 50u 0
-"""
-
-
-def trim_pins(code):
-    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(7))
-
-
-def prepare(folder):
-    osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    text = (ROOT / "benches" / "models" / "sequencer.spice").read_text()
-    (folder / "sequencer.spice").write_text(text.replace("$ROOT", str(ROOT)))
-
-
-def deck_head(folder, title, code, hall, coil, supplies):
-    return DECK_HEAD.format(title=title, header=os.environ["SIGNOFF_HEADER"],
-                            netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, folder=folder,
-                            pdk=PDK, hall=hall, coil=coil, trim=trim_pins(code),
-                            supplies=supplies)
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or "rror" in output.replace("errors", ""):
-        raise MeasureError(f"ngspice failed in {name}; see {name}.log")
+TRANSIENT_OPTIONS = ".options method=gear xtrtol=7\n"
 
 
 # ------------------------------------------------------------------------------
@@ -111,31 +47,15 @@ def simulate(folder, name, text):
 
 def coil_gain(folder):
     """Coil path gain in V/mT from .ac at 50 kHz, Hall plate silent."""
-    text = deck_head(folder, "coil gain", NOMINAL_CODE, 0, 1, STEADY) + f"""
-Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle held_phases
-Vfield field 0 dc 0 ac 1
-{CONTROL}op
-let error_p = abs(v(xdut.xccia.vgp) - v(xdut.amp_p))
-let error_n = abs(v(xdut.xccia.vgn) - v(xdut.amp_n))
-let ccia_error = (error_p gt error_n) * error_p + (error_p le error_n) * error_n
-let inverting_split = abs(v(xdut.inv_p) - v(xdut.inv_n))
-let held_ok = (ccia_error lt 0.03) * (inverting_split lt 0.5)
-if held_ok < 0.5
-  echo "error: the held operating point was not found"
-else
-  ac dec 10 40k 60k
-  let response = v(out_p) - v(out_n)
-  wrdata coil_gain.txt response
-end
-.endc
-.end
-"""
-    simulate(folder, "coil_gain", text)
+    analysis = """ac dec 10 40k 60k
+let response = v(out_p) - v(out_n)
+wrdata coil_gain.txt response"""
+    notes = held_run(folder, "coil_gain", analysis, hall=0, coil=1)
     frequency, response = read_response(folder / "coil_gain.txt")
     magnitude = float(np.interp(5e4, frequency, np.abs(response)))
     in_phase = float(np.interp(5e4, frequency, response.real))
     # the coil path must follow the field, as the Hall path does
-    return magnitude if in_phase > 0 else -magnitude
+    return (magnitude if in_phase > 0 else -magnitude), notes
 
 
 def hall_gain(folder):
@@ -145,7 +65,7 @@ def hall_gain(folder):
     text = deck_head(folder, "Hall gain", NOMINAL_CODE, 1, 0, RAMP) + f"""
 Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
 Vfield field 0 {field}
-.control
+{TRANSIENT_OPTIONS}.control
 set wr_singlescale
 save v(out_p) v(out_n)
 tran 200n {HALL_END} 0 1u uic
@@ -180,7 +100,7 @@ def step_run(folder, code):
     text = deck_head(folder, "step", code, 1, 1, RAMP) + f"""
 Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
 Vfield field 0 {field}
-.control
+{TRANSIENT_OPTIONS}.control
 set wr_singlescale
 save v(out_p) v(out_n) v(xdut.voh_p) v(xdut.voh_n)
 tran 200n {END_TIME} 0 1u uic
@@ -211,7 +131,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         prepare(folder)
-        coil = coil_gain(folder)
+        coil, notes = coil_gain(folder)
+        print("\n".join(notes))
         hall = hall_gain(folder)
         print(f"note: coil path {coil * 1e3:.2f} V/T, Hall path {hall * 1e3:.2f} V/T at code "
               f"{NOMINAL_CODE}")

@@ -12,7 +12,9 @@ Design review
 The plan was reviewed against the specification alone, by reading and by hand
 calculation, with concrete cases worked through at the worst corner. A second
 round read the revised plan and the specification for cases that the first had
-not worked through, again without simulation. Each finding below names the
+not worked through, again without simulation. A third round read the first
+cut of the circuits and benches, measured its blockers with short runs at tt
+on the schematic, and then worked the revised plan through by reading. Each finding below names the
 failing case, its severity, the fix taken into the design or the reason for
 none, and the bench or run that covers it.
 
@@ -138,3 +140,106 @@ These cases were found by reading, and the design answers each as listed.
      - The Hall bias unit comes from a current-mode bandgap whose current is
        set by rppd resistors, so I_H follows the 1/R of K_H.
      - trim rows and gain rows at every corner.
+
+4 Findings of the third round
+=============================
+
+Findings 9 to 12 come from runs of the first cut and findings 13 to 17 from
+reading the revised plan. The first of them did not hold once the operating
+point was found by Newton, as its row says, but the fix it asked for was
+still taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With settle low, the held operating point put the ccia's virtual
+       grounds 485/269 mV from its outputs at -40 C, 351/115 mV at 27 C and
+       106/17 mV at 105 C, with the inverting stage at its rails. After its
+       pseudo-resistor time constant the Hall path would stop working, and no
+       transient of a few ms could show it.
+     - high
+     - Those points were the end of a 50 us pseudo-transient, not DC
+       solutions (ngspice's optran skips Newton and returns its last state,
+       and 1.6 pA still flowed in each Cin unit). Found by Newton from a
+       settled state, the first cut's virtual grounds sat within 1 mV of
+       their outputs at tt and slow, but 17 mV above them at fast, 105 C,
+       where 10 pA leaked from the pmos reset switch's junction at vdd. The
+       ccia's DC path was then set by design (note "ccia DC path with settle
+       low"). Each held bench checks the virtual grounds within 30 mV of the
+       outputs, the inverting stage split below 0.5 V and the servo
+       integrator's input within 30 mV.
+     - the held benches (bandwidth, noise, coil gain of the step bench) at
+       every corner and at -40 C and 105 C, which print the three figures and
+       fail beyond them.
+   * - The held benches reached their operating point through a 50 us
+       pseudo-transient, against DC time constants of up to a second, and
+       refused to run.
+     - high
+     - A settle transient of 0.3 s (settle high for 1 ms, then low) and a
+       second run that seeds every node there and finds the operating point
+       with settle low by Newton alone. A run whose operating point needed a
+       pseudo-transient, gmin stepping or source stepping fails.
+     - bandwidth and noise rows at every corner and temperature end.
+   * - The 2.56 MHz clock entered ngspice as an analog pulse, so every clock
+       edge was a breakpoint and 2.5 ms of the channel took more than 70
+       minutes.
+     - high
+     - The clock and reset are made inside Icarus by a bench wrapper, resistor
+       strings become one kit device each, and each long run keeps within 15
+       minutes of CPU.
+     - the CPU time and time points of each long run in the README. Not built
+       yet, on the pending list.
+   * - The pending list gave signoff's limit of 30 minutes a run as the
+       reason that whole-channel rows were not measured, but a bench can raise
+       that limit.
+     - medium
+     - A bench that needs more than 30 minutes sets minutes with its reason.
+       The CPU budget keeps such runs rare.
+     - the reasons on the pending list.
+   * - The DC error of the first finding is chopped into ripple. 236 mV of
+       differential ccia error becomes 4.7 V at the inverting stage, about
+       twice what the ripple loop can take away, and leaves about 2 mT of
+       ripple.
+     - high
+     - The ccia's DC path is set by design: a replica-biased pseudo-resistor
+       of 4.5 GOhm with its wells at the output, no clamps, and reset
+       switches with no biased junction on the virtual ground. 0.25 pA of
+       extra leakage on one side moves the ccia output by 1.2 mV.
+     - the held benches' DC checks; the leakage case in the note "ccia DC
+       path with settle low".
+   * - Held in phase 1, the ripple loop is an unchopped servo that makes the
+       inverting stage follow V_OH, so the coil's low-frequency noise returns
+       through the Hall path. A held .noise gives about 214 uT rms where
+       spinning operation gives about 28 uT.
+     - high
+     - The noise estimate weights each source by its transfer in spinning
+       operation.
+     - noise row; a test in which a coil 1/f density alone gives its
+       hand-calculated figure.
+   * - A 2.5 ms channel run takes about 29 minutes of CPU, so eight channel
+       runs and three step benches need 38 to 57 minutes on 8 cores.
+     - high
+     - A fast mode of the ripple loop for the 4 periods after settle, so that
+       the channel run ends near 1.6 ms. The CPU cap is set from one whole run
+       at the slow corner.
+     - stab_integrator in both modes, the CPU records in the README. Not built
+       yet, on the pending list.
+   * - The model bench's transistor step from a supply ramp never leaves
+       settle, so the Hall share of the response after 2 us is missing from
+       the comparison.
+     - medium
+     - The transistor step starts from the held operating point with settle
+       low, and the model runs in the same held state.
+     - model_agreement row. Not built yet, on the pending list.
+   * - The transconductor bench loads coil_gm with C_AC and a virtual ground
+       only, so nothing sets V_OH and it sits at a rail.
+     - medium
+     - The bench includes the coil_servo schematic and fails when V_OH is more
+       than 50 mV from the servo's target.
+     - bandwidth row of the coil_gm configuration. Not built yet, on the
+       pending list.

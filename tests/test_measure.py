@@ -291,27 +291,6 @@ def test_garbled_rawfile_fails():
         read_ascii_raw(CASES / "noise_garbled" / "noise_spectra.txt")
 
 
-def test_noise_script_known_answer():
-    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "noise_raw"))
-    result = subprocess.run([sys.executable, ROOT / "benches" / "post" / "noise.py", "x1.xccia"],
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    figure = float(result.stdout.split("noise_ut =")[1].split()[0])
-    # density/gain falls from sqrt(41)/200 to sqrt(5)/200 between the two points
-    grid = np.logspace(2, 6, 2000)
-    density = np.interp(np.log10(grid), [2, 6], [math.sqrt(41) / 200, math.sqrt(5) / 200])
-    expected = math.sqrt(np.trapezoid(density ** 2, grid)) * 1e3
-    assert figure == pytest.approx(expected, rel=0.01)
-
-
-def test_noise_script_fails_on_garbled_rawfile():
-    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "noise_garbled"))
-    result = subprocess.run([sys.executable, ROOT / "benches" / "post" / "noise.py", "x1.xccia"],
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "noise_ut" not in result.stdout
-
-
 # ------------------------------------------------------------------------------
 # Channel window script
 # ------------------------------------------------------------------------------
@@ -392,6 +371,7 @@ def test_step_needs_the_periods_before():
 # ------------------------------------------------------------------------------
 
 sys.path.insert(0, str(ROOT / "benches"))
+import channel_deck  # noqa: E402
 import step  # noqa: E402
 
 
@@ -408,5 +388,87 @@ def test_trim_refuses_a_path_of_the_wrong_sign(coil, hall):
 
 
 def test_trim_pins_are_binary_from_bit_zero():
-    assert step.trim_pins(64) == "0 0 0 0 0 0 vdd"
-    assert step.trim_pins(5) == "vdd 0 vdd 0 0 0 0"
+    assert channel_deck.trim_pins(64) == "0 0 0 0 0 0 vdd"
+    assert channel_deck.trim_pins(5) == "vdd 0 vdd 0 0 0 0"
+
+
+# ------------------------------------------------------------------------------
+# Held operating point
+# ------------------------------------------------------------------------------
+
+from measure import read_printed  # noqa: E402
+
+HELD_OK = {"ccia_error_p": 2e-3, "ccia_error_n": -1e-3, "inverting_split": 0.012,
+           "servo_error": -4e-4}
+
+
+def test_printed_values_are_read(tmp_path):
+    path = tmp_path / "held_state.txt"
+    path.write_text("ccia_error_p = 1.5000000000e-03\nservo_error = -2.0e-04\n")
+    values = read_printed(path, ["ccia_error_p", "servo_error"])
+    assert values == {"ccia_error_p": 1.5e-3, "servo_error": -2e-4}
+
+
+@pytest.mark.parametrize("text", ["ccia_error_p = 1e-3\n",
+                                  "ccia_error_p = 1e-3\nservo_error = abc\n",
+                                  "ccia_error_p 1e-3\nservo_error = 1e-3\n",
+                                  "ccia_error_p = 1e-3\nccia_error_p = 2e-3\nservo_error = 0\n"])
+def test_printed_values_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "held_state.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_printed(path, ["ccia_error_p", "servo_error"])
+
+
+def test_printed_values_file_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_printed(tmp_path / "held_state.txt", ["ccia_error_p"])
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, -1e-3), (-1e-3, 2e-3)])
+def test_held_state_within_limits_gives_the_worst_side(first, second):
+    values = dict(HELD_OK, ccia_error_p=first, ccia_error_n=second)
+    notes = channel_deck.check_held_state(values)
+    assert "ccia input to output 2.000 mV" in notes[0]
+    assert "inverting stage split 12.00 mV" in notes[0]
+    assert "servo integrator input 0.400 mV" in notes[0]
+
+
+@pytest.mark.parametrize("side", ["ccia_error_p", "ccia_error_n"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_held_state_fails_on_either_ccia_side(side, sign):
+    values = dict(HELD_OK, **{side: sign * 0.031})
+    with pytest.raises(MeasureError, match="ccia input to output 31.0 mV"):
+        channel_deck.check_held_state(values)
+
+
+@pytest.mark.parametrize("name, value, words", [("inverting_split", -0.51, "inverting stage split"),
+                                                ("servo_error", 0.031, "servo integrator input")])
+def test_held_state_fails_beyond_the_other_limits(name, value, words):
+    with pytest.raises(MeasureError, match=words):
+        channel_deck.check_held_state(dict(HELD_OK, **{name: value}))
+
+
+def test_nodesets_skip_inner_nodes_currents_and_the_coil():
+    names = ["time", "v(xdut.xccia.vgp)", "v(n.xdut.xccia.xm1p.nsg13_hv_nmos#bi)",
+             "i(vdd)", "v(xcoil.slope)", "v(out_p)"]
+    lines = channel_deck.nodeset_lines(names, [0.3, 1.625, 0.0, -2e-3, 0.0, 1.65])
+    assert lines == [".nodeset v(xdut.xccia.vgp)=1.625", ".nodeset v(out_p)=1.65"]
+
+
+def test_nodesets_without_the_channel_fail():
+    with pytest.raises(MeasureError):
+        channel_deck.nodeset_lines(["time", "v(out_p)"], [0.3, 1.65])
+
+
+def test_settled_difference_reads_the_named_nodes():
+    names = ["time", "v(xdut.xservo.vgi)", "v(xdut.xservo.tap_p)"]
+    assert channel_deck.settled_difference(names, [0.3, 1.649, 1.651], names[1], names[2]) \
+        == pytest.approx(-0.002)
+    assert channel_deck.settled_difference(names, [0.3, 1.649, 1.651], names[2], names[1]) \
+        == pytest.approx(0.002)
+
+
+def test_settled_difference_without_the_node_fails():
+    with pytest.raises(MeasureError):
+        channel_deck.settled_difference(["time", "v(a)"], [0.3, 1.0], "v(a)", "v(b)")

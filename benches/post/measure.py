@@ -261,29 +261,143 @@ def read_ascii_raw(path):
     return names, table
 
 
+def read_printed(path, names):
+    """Values printed by ngspice `print a b > file` as lines of name = value."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split("=")
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: not name = value: {line.strip()}")
+        name = fields[0].strip()
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} printed twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing " + ", ".join(missing))
+    return values
+
+
 def is_flicker(name):
     return name.endswith("_flicker") or "1/f" in name
+
+
+def generator_path(name):
+    """Path of a noise generator below the top level, without the device letter.
+
+    onoise_n.xdut.xgm.xm1.nsg13_hv_nmos_flicker gives
+    xdut.xgm.xm1.nsg13_hv_nmos_flicker, and a top-level device gives "".
+    """
+    device = name[len("onoise_"):]
+    parts = device.split(".", 1)
+    return parts[1] if len(parts) == 2 else ""
+
+
+def instance_of(name, depth=2):
+    """Instance that holds a noise generator, at most depth levels down."""
+    path = generator_path(name)
+    if not path:
+        return name[len("onoise_"):]
+    levels = path.split(".")[:-1]
+    return ".".join(levels[:depth]) if levels else path
+
+
+def in_chopped(name, chopped):
+    path = generator_path(name)
+    return [instance for instance in chopped if path.startswith(f"{instance}.")]
 
 
 def white_floor_output(names, table, chopped):
     """Output noise density with the flicker parts of chopped instances removed.
 
     chopped holds instance paths such as x1.xccia; a generator belongs to one
-    when its name continues the path with a dot.
+    when its path continues the instance path with a dot.
     """
     if "frequency" not in names or "onoise_spectrum" not in names:
         raise MeasureError("noise data lacks frequency or onoise_spectrum")
     total = table[:, names.index("onoise_spectrum")] ** 2
-    prefixes = tuple(f"onoise_n.{path}." for path in chopped)
     found = set()
     for column, name in enumerate(names):
-        if is_flicker(name) and name.startswith(prefixes):
+        if not (name.startswith("onoise_") and is_flicker(name)):
+            continue
+        owners = in_chopped(name, chopped)
+        if owners:
             total = total - table[:, column] ** 2
-            found.update(path for path in chopped if name.startswith(f"onoise_n.{path}."))
+            found.update(owners)
     missing = set(chopped) - found
     if missing:
         raise MeasureError("no flicker generators found under " + ", ".join(sorted(missing)))
     return table[:, names.index("frequency")], np.sqrt(np.maximum(total, 0.0))
+
+
+def noise_gain(names, table):
+    """Gain from the input source to the output, as onoise over inoise."""
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in names:
+            raise MeasureError(f"noise data lacks {name}")
+    output = table[:, names.index("onoise_spectrum")]
+    referred = table[:, names.index("inoise_spectrum")]
+    if np.any(output <= 0) or np.any(referred <= 0):
+        raise MeasureError("noise density is not positive")
+    return output / referred
+
+
+def white_floor_noise(names, table, chopped, low_hz, high_hz):
+    """Input-referred rms with the flicker of chopped instances removed."""
+    frequency, output = white_floor_output(names, table, chopped)
+    return integrated_input_noise(frequency, output, noise_gain(names, table), low_hz, high_hz)
+
+
+def noise_generators(names, table, tolerance=1e-3):
+    """Columns of the single generators, without the devices' totals.
+
+    ngspice writes each device's total beside its generators, whose names
+    continue the total's name after an underscore. The generators must add
+    up to onoise_spectrum in power, or some are missing.
+    """
+    sources = [column for column, name in enumerate(names)
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if not sources:
+        raise MeasureError("noise data lists no generators")
+    known = {names[column] for column in sources}
+    totals = set()
+    for column in sources:
+        name = names[column]
+        for position, letter in enumerate(name):
+            if letter == "_" and name[:position] in known:
+                totals.add(name[:position])
+    generators = [column for column in sources if names[column] not in totals]
+    power = np.sum(table[:, generators] ** 2, axis=1)
+    expected = table[:, names.index("onoise_spectrum")] ** 2
+    if np.any(np.abs(power - expected) > tolerance * expected):
+        raise MeasureError("noise generators do not add up to onoise_spectrum")
+    return generators
+
+
+def noise_by_instance(names, table, chopped, low_hz, high_hz):
+    """Input-referred rms of each instance, with the flicker of chopped ones removed."""
+    gain = noise_gain(names, table)
+    frequency = table[:, names.index("frequency")]
+    powers = {}
+    for column in noise_generators(names, table):
+        name = names[column]
+        if is_flicker(name) and in_chopped(name, chopped):
+            continue
+        instance = instance_of(name)
+        powers[instance] = powers.get(instance, 0.0) + table[:, column] ** 2
+    return {instance: integrated_input_noise(frequency, np.sqrt(power), gain, low_hz, high_hz)
+            for instance, power in powers.items()}
 
 
 def periodic_difference(time, signal, step_time, period, periods, points_per_period=10000):

@@ -1,0 +1,96 @@
+# ==============================================================================
+# noise.py    channel input noise weighted for spinning operation
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
+from channel_deck import held_run, prepare  # noqa: E402
+from measure import (MeasureError, fail, integrated_input_noise, noise_by_instance,  # noqa: E402
+                     noise_gain, read_ascii_raw, white_floor_noise)
+
+LOW_HZ = 100.0
+HIGH_HZ = 1e6
+LISTED = 5
+
+HELD_FILE = "noise_held.txt"
+SPINNING_FILE = "noise_spinning.txt"
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+# Spinning, the ripple integrator sits between two choppers and passes no
+# baseband noise back, so the second sweep holds its outputs at AC ground while
+# Rc still loads the summing node. The weighting assumes that every other block
+# has the same small-signal state spinning as held in phase 1.
+LOOP_GROUNDS = """Cground_p xdut.xripple.int_p 0 1e-18
+Cground_n xdut.xripple.int_n 0 1e-18"""
+
+# The last 1 writes every generator's density beside the totals. Each sweep
+# leaves its integrated plot current, so the spectra are the previous plot.
+SWEEP = "noise v(out_p, out_n) Vfield dec 20 50 2meg 1"
+
+ANALYSIS = f"""{SWEEP}
+setplot previous
+set filetype=ascii
+write {HELD_FILE}
+alter Cground_p 1
+alter Cground_n 1
+{SWEEP}
+setplot previous
+write {SPINNING_FILE}"""
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+
+def measure(folder, chopped):
+    """Input-referred figures in mT rms, the field source being in mT.
+
+    spinning is the estimate, held the same from the sweep with the ripple
+    loop closed, with_flicker the estimate with the chopped stages' flicker
+    left in, and instances the estimate by instance.
+    """
+    held = read_ascii_raw(Path(folder) / HELD_FILE)
+    names, table = read_ascii_raw(Path(folder) / SPINNING_FILE)
+    gain = noise_gain(names, table)
+    frequency = table[:, names.index("frequency")]
+    output = table[:, names.index("onoise_spectrum")]
+    return {"spinning": white_floor_noise(names, table, chopped, LOW_HZ, HIGH_HZ),
+            "held": white_floor_noise(*held, chopped, LOW_HZ, HIGH_HZ),
+            "with_flicker": integrated_input_noise(frequency, output, gain, LOW_HZ, HIGH_HZ),
+            "instances": noise_by_instance(names, table, chopped, LOW_HZ, HIGH_HZ)}
+
+
+def notes(figures):
+    largest = sorted(figures["instances"].items(), key=lambda item: item[1], reverse=True)
+    return [f"note: held in phase 1 with the ripple loop closed, the estimate would be "
+            f"{figures['held'] * 1e3:.3f} uT rms",
+            f"note: with the chopped stages' flicker left in, the estimate would be "
+            f"{figures['with_flicker'] * 1e3:.3f} uT rms",
+            "note: largest sources in uT rms, " +
+            ", ".join(f"{instance} {value * 1e3:.3f}" for instance, value in largest[:LISTED])]
+
+
+def main():
+    chopped = sys.argv[1:]
+    if not chopped:
+        fail("name the chopped instances, for example xdut.xccia")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        prepare(folder)
+        held_notes = held_run(folder, "noise", ANALYSIS, extra=LOOP_GROUNDS)
+        figures = measure(folder, chopped)
+    except MeasureError as error:
+        fail(str(error))
+    print("\n".join(held_notes + notes(figures)))
+    print(f"noise_ut = {figures['spinning'] * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -92,13 +92,22 @@ so that the analog solver meets the clock events without resolving clock
 edges of its own. In reset the sequencer holds the ripple loop closed in
 phase 1, because a blanked integrator has no DC path.
 
-The held-phase benches (bandwidth, noise) hold the ripple loop closed in
-phase 1 for the same reason, and reach their operating point through a short
-pseudo-transient. With settle low the ccia's inputs have no DC path but its
-pseudo-resistors, and that pseudo-transient can stop short of the real
-operating point. Each held bench therefore checks that the ccia's inputs sit
-at its outputs and that the inverting stage is not driven apart, and writes
-no data otherwise.
+The held benches (bandwidth, noise, and the coil gain of the step bench) hold
+the switches in phase 1 and the ripple loop closed in phase 1 for the same
+reason. With settle low the ccia's virtual grounds and the servo integrator's
+input have no DC path but their pseudo-resistors, so their DC level is set by
+pA over time constants of up to a second, and a short pseudo-transient never
+reaches it. `benches/channel_deck.py` therefore finds the held operating point
+in two ngspice runs. The first settles the channel for 0.3 s, with settle high
+for its first 1 ms. The second seeds every node with the end state of the
+first and finds the operating point with settle low by Newton alone, with a
+DC-only hold (100 MOhm in series with 1e12 H) on the servo integrator's input,
+without which Newton does not converge. A held run fails when ngspice had to
+fall back to a pseudo-transient, gmin stepping or source stepping, when a ccia
+virtual ground sits more than 30 mV from its output, when the inverting stage
+is split by more than 0.5 V, or when the servo integrator's input sits more
+than 30 mV from its tap at the end of the settle run. Each held run prints
+these three figures as notes.
 
 ## 5 CPU time
 

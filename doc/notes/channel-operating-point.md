@@ -1,10 +1,14 @@
-# channel: no operating point for the whole channel
+# channel: held operating point with settle low
 
 ## Seen
-The first bandwidth runs at tt (27 C and the corner temperatures) stopped with "Transient op failed, timestep too small" after Newton, gmin stepping and source stepping had failed. Bisecting in scratch decks showed that every part converged alone: the Hall front end with settle high, the Hall path with the ripple loop closed, the coil path with the combiner, and the phase path of kit buffers and level shifters. All analog blocks together converged through ngspice's pseudo-transient (optran) when their phases came from static sources, but not when the level shifters drove them. The pseudo-transient with 1 us steps failed on the make-before-break and break-before-make shifters alone, and succeeded with 10 ns steps.
+The first bandwidth runs at tt stopped with "Transient op failed, timestep too small" after Newton, gmin stepping and source stepping had failed. The benches were then given `optran 0 0 0 10n 50u 0`, and the held points they found put the ccia's virtual grounds 0.1 to 0.5 V from its outputs and the inverting stage at its rails.
 
 ## Cause
-Two things meet. Newton alone cannot settle the ccia's virtual grounds, whose only DC path with settle low is the pseudo-resistors (see the ccia notes), and the ripple integrator has no DC path at all while blanked. The pseudo-transient that gets round this needs steps fine enough for the level shifters' latches, and it stops long before the pseudo-resistor nodes settle, whose time constants are seconds. In the held state the result is then not a real operating point: the ccia inputs were found 0.2 V from its outputs and the inverting stage was driven to its rails.
+Those points were not operating points. With its first three arguments at 0, ngspice's optran skips Newton altogether and keeps the last state of a 50 us pseudo-transient as the operating point. Zero-volt meters in series with the ccia's Cin units read 1.6 pA each at that point, so the virtual grounds were still moving. A later `op` from such a state failed because Newton needs several hundred iterations on the pseudo-resistor nodes (more than 1000 at fast, -40 C) against a default limit of 100, and ngspice then fell back to the pseudo-transient again. After a stepped operating point ngspice also keeps 1e-12 S from every node to ground, which is 1.6 pA out of a mid-supply node and moves a pseudo-resistor node by volts.
 
 ## Fix
-The transient benches no longer use an operating point. They start from a supply ramp with `uic`, with the sequencer in reset until 20 us, so that settle closes the ccia's reset switches and the ripple loop is held closed in phase 1 (a change of the sequencer's reset state). The held-phase benches keep the ripple loop closed in phase 1, reach their operating point through `optran 0 0 0 10n 50u 0`, and check it: a bench whose ccia inputs sit more than 30 mV from its outputs, or whose inverting stage is split by more than 0.5 V, writes no data and fails. The bandwidth and noise rows stay on the pending list until the ccia's DC path is mended.
+benches/channel_deck.py finds the held operating point in two runs. The first takes the short pseudo-transient with settle high, releases settle after 1 ms and runs on to 0.3 s with a 5 ms maximum step. The second seeds every node of that end state with .nodeset (not the coil model's inductor node, which makes it singular) and finds the operating point with settle low by Newton, with gmin at 1e-15 and itl1 at 10000.
+
+Even from that seed, Newton failed at tt, -40 C while the coil servo's integrator input hung on its 40 GOhm element alone. With settle high it converged in 8 s, and so it did with settle low once the servo alone was kept in its fast settle (scratch decks). The second run therefore holds that node with 100 MOhm to its tap in series with 1e12 H, a DC-only path. It carried 3 fA at the operating point, and the servo bench's corner moved from 16.471 Hz to 16.466 Hz with it in place, so the small-signal figures are those of the bare circuit. The servo integrator's own input is checked at the end of the settle run instead. A run whose log shows a pseudo-transient, gmin stepping or source stepping fails, and so does a run whose ccia virtual grounds sit more than 30 mV from their outputs, whose inverting stage is split by more than 0.5 V, or whose servo integrator input sits more than 30 mV from its tap. bandwidth, noise and the step bench's coil gain use it.
+
+With the first cut's ccia, this method put the virtual grounds within 1 mV of their outputs at tt, 27 C and at slow, -40 C, and 17 mV above them at fast, 105 C (scratch decks of the whole channel with this method). The ccia's DC path was then changed (note "ccia DC path with settle low").
