@@ -27,7 +27,11 @@ CCIA_ERROR_LIMIT = 0.03
 INVERTING_SPLIT_LIMIT = 0.5
 SERVO_ERROR_LIMIT = 0.03
 
-HELD_FIGURES = ["ccia_error_p", "ccia_error_n", "inverting_split", "servo_error"]
+# DC-state figures at the end of the settle run, as first minus second
+SETTLED_FIGURES = {"ccia_error_p": ("v(xdut.xccia.vgp)", "v(xdut.amp_p)"),
+                   "ccia_error_n": ("v(xdut.xccia.vgn)", "v(xdut.amp_n)"),
+                   "inverting_split": ("v(xdut.inv_p)", "v(xdut.inv_n)"),
+                   "servo_error": ("v(xdut.xservo.vgi)", "v(xdut.xservo.tap_p)")}
 
 DECK_HEAD = """* {title}
 .include {header}
@@ -65,11 +69,15 @@ HELD_OPTIONS = ".options method=gear gmin=1e-15 itl1=10000"
 # with 1 us steps, and reltol 1e-3 stalled the bandgap at the settle edge.
 SETTLE_OPTIONS = ".options method=gear gmin=1e-15 vntol=1e-5 abstol=1e-11"
 
+# At fast, -40 C the first pseudo-transient stops with "timestep too small"
+# at the Hall plate model with 10 ns steps, and goes through with 2 ns.
+SETTLE_STEPS = ["10n", "2n"]
+
 SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle settle_level held_phases
 Vsettle settle_level 0 pwl(0 {{vddl}} {SETTLE_RELEASE} {{vddl}} {SETTLE_RELEASE + 10e-6} 0)
 {SETTLE_OPTIONS}
 .control
-optran 0 0 0 10n 50u 0
+optran 0 0 0 {{step}} 50u 0
 tran 10u {SETTLE_END:g} {SETTLE_END - 0.02:g} 5m
 set filetype=ascii
 write settled.raw
@@ -77,22 +85,27 @@ write settled.raw
 .end
 """
 
-# Newton does not converge while the servo integrator's input hangs on its
-# 40 GOhm element alone. The hold gives that node 100 MOhm to its tap at DC
-# only: through 1e12 H it is open from a fraction of a hertz up, so the servo
-# corner and every small-signal figure are those of the bare circuit.
+# Newton does not converge while the pseudo-resistor nodes hang on their GOhm
+# elements alone. Each gets 100 MOhm to its other end at DC only: through
+# 1e12 H the hold is open from a fraction of a hertz up, so the small-signal
+# figures are those of the bare circuit. The DC state is judged at the end of
+# the settle run, and the hold currents show how far the two differ.
+HOLDS = [("ccia_p", "xdut.xccia.vgp", "xdut.amp_p"),
+         ("ccia_n", "xdut.xccia.vgn", "xdut.amp_n"),
+         ("servo", "xdut.xservo.vgi", "xdut.xservo.tap_p")]
+HOLD_LINES = "\n".join(f"Rhold_{name} {node} hold_{name} 100meg noisy=0\n"
+                       f"Lhold_{name} hold_{name} {other} 1e12" for name, node, other in HOLDS)
+HOLD_FIGURES = [f"hold_{name}" for name, _, _ in HOLDS]
+
 HELD_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle settle_level held_phases
 Vsettle settle_level 0 0
-Rhold  xdut.xservo.vgi hold 100meg noisy=0
-Lhold  hold xdut.xservo.tap_p 1e12
+{HOLD_LINES}
 .include nodeset.spice
 {HELD_OPTIONS}
 .control
 op
-let ccia_error_p = v(xdut.xccia.vgp) - v(xdut.amp_p)
-let ccia_error_n = v(xdut.xccia.vgn) - v(xdut.amp_n)
-let inverting_split = v(xdut.inv_p) - v(xdut.inv_n)
-print {" ".join(HELD_FIGURES[:3])} > held_state.txt
+{chr(10).join(f"let hold_{name} = i(lhold_{name})" for name, _, _ in HOLDS)}
+print {" ".join(HOLD_FIGURES)} > held_holds.txt
 {{analysis}}
 .endc
 .end
@@ -186,21 +199,28 @@ def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1
     """The held channel: settle, polish by Newton, then the analysis lines.
 
     The first run starts from a short pseudo-transient with settle high,
-    releases it and runs on until the pseudo-resistor nodes have settled. The second
-    seeds every node there and finds the operating point with settle low by
-    Newton alone. The servo integrator's input is checked at the end of the
-    settle run, since the second run holds it at DC. Bench lines in extra go
-    into both runs. Returns the notes on the held state.
+    releases it and runs on until the pseudo-resistor nodes have settled, and
+    the DC state is judged at its end. The second seeds every node there and
+    finds the operating point with settle low by Newton, with the DC holds.
+    Bench lines in extra go into both runs. Returns the notes on the held
+    state.
     """
     field_source = f"Vfield field 0 {field}\n{extra}\n"
     settle = deck_head(folder, f"{name}: settle", code, hall, coil, STEADY) + field_source
-    simulate(folder, f"{name}_settle", settle + SETTLE_RUN)
+    for step in SETTLE_STEPS:
+        try:
+            simulate(folder, f"{name}_settle", settle + SETTLE_RUN.replace("{step}", step))
+            break
+        except MeasureError:
+            if step == SETTLE_STEPS[-1]:
+                raise
     names, table = read_ascii_raw(folder / "settled.raw")
     if "time" not in names or table[-1, names.index("time")] < SETTLE_END * (1 - 1e-6):
         raise MeasureError(f"{name}_settle stopped before {SETTLE_END} s")
     (folder / "nodeset.spice").write_text("\n".join(nodeset_lines(names, table[-1])) + "\n")
-    servo_error = settled_difference(names, table[-1], "v(xdut.xservo.vgi)",
-                                     "v(xdut.xservo.tap_p)")
+    values = {figure: settled_difference(names, table[-1], first, second)
+              for figure, (first, second) in SETTLED_FIGURES.items()}
+    notes = check_held_state(values)
 
     held = deck_head(folder, f"{name}: held", code, hall, coil, STEADY) + field_source
     output = simulate(folder, name, held + HELD_RUN.format(analysis=analysis))
@@ -208,6 +228,10 @@ def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1
         if message in output:
             raise MeasureError(f"{name}: the operating point is not a Newton solution "
                                f"('{message}' in {name}.log)")
-    values = read_printed(folder / "held_state.txt", HELD_FIGURES[:3])
-    values["servo_error"] = servo_error
-    return check_held_state(values)
+    holds = read_printed(folder / "held_holds.txt", HOLD_FIGURES)
+    notes.append("note: DC holds at the operating point carry " +
+                 ", ".join(f"{figure[5:]} {holds[figure] * 1e15:.1f} fA" for figure in HOLD_FIGURES))
+    return notes
+
+
+

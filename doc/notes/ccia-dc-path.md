@@ -1,5 +1,9 @@
 # ccia DC path with settle low
 
+## 0 Status
+
+The cell described below was designed and run on a standalone deck, but it is not in circuits/ccia.spice. In the whole channel the held benches' settle run could not start with it at slow and fast, -40 C (the short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate, where the present cell starts at the same corners), and Newton from the settled state had not converged after 10 minutes at tt and slow, 105 C. The present cell, the first cut of section 3, keeps its virtual grounds within the 30 mV limit in the held benches, at 17 mV at fast, 105 C. The change stays on the pending list as ccia_dc_path.
+
 ## 1 Design
 
 With settle low, each virtual ground is held to its output by two subthreshold pmos in series, 0.5u/17u, with their gates at vpr. Their wells sit at the output, so the junctions on the virtual ground and on the middle node carry no bias. A diode-connected replica (60u/0.5u, well at its source) takes 60 nA from vcm and sets vpr, so the pair's conductance follows that bias current. The outputs sit 24 to 31 mV above vcm, which about doubles the pair's current density over the replica's, and the length was chosen with that included.

@@ -11,7 +11,3 @@ The first cut tied each pmos gate and well to its own source, as in the usual ba
 A first replica-biased pair of 2u/10u gave 6.6 GOhm and a 233 Hz corner in a scratch .ac run at tt, which droops a 10 kHz square wave by about 7 %. The devices were narrowed and lengthened to 0.5u/20u.
 
 A gate-biased pair saturates near its bias current (a few pA) once one end moves far away, so it cannot pull a virtual ground that starts far off. Diode-connected clamps (1u/1u, one per direction) are placed across each pair. They carry nothing near zero bias and conduct once the two ends are more than a few hundred mV apart.
-
-## 3 Later change
-
-The pair is now 0.5u/17u with its wells at the output, near 4.5 GOhm, and the clamps are gone, because at 105 C their zero-bias leakage set the DC level (note "ccia DC path with settle low").
