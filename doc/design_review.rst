@@ -145,9 +145,8 @@ These cases were found by reading, and the design answers each as listed.
 =============================
 
 Findings 9 to 12 come from runs of the first cut and findings 13 to 17 from
-reading the revised plan. The first of them did not hold once the operating
-point was found by Newton, as its row says, but the fix it asked for was
-still taken.
+reading the revised plan. The first of them did not hold once the DC state
+was found properly, as its row says.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +167,11 @@ still taken.
        and 1.6 pA still flowed in each Cin unit). Found by Newton from a
        settled state, the first cut's virtual grounds sat within 1 mV of
        their outputs at tt and slow, but 17 mV above them at fast, 105 C,
-       where 10 pA leaked from the pmos reset switch's junction at vdd. The
-       ccia's DC path was then set by design (note "ccia DC path with settle
-       low"). Each held bench checks the virtual grounds within 30 mV of the
+       where 10 pA leaked from the pmos reset switch's junction at vdd. Each
+       held bench checks the settled virtual grounds within 30 mV of the
        outputs, the inverting stage split below 0.5 V and the servo
-       integrator's input within 30 mV.
+       integrator's input within 30 mV. A ccia cell without that leakage is
+       designed (note "ccia DC path with settle low") but not adopted yet.
      - the held benches (bandwidth, noise, coil gain of the step bench) at
        every corner and at -40 C and 105 C, which print the three figures and
        fail beyond them.
@@ -180,10 +179,12 @@ still taken.
        pseudo-transient, against DC time constants of up to a second, and
        refused to run.
      - high
-     - A settle transient of 0.3 s (settle high for 1 ms, then low) and a
-       second run that seeds every node there and finds the operating point
-       with settle low by Newton alone. A run whose operating point needed a
-       pseudo-transient, gmin stepping or source stepping fails.
+     - A settle transient of 0.3 s (settle high for 1 ms, then low), whose
+       end state is judged, and a second run that seeds every node there and
+       finds the operating point with settle low by Newton, with DC-only holds
+       on the three pseudo-resistor nodes whose currents it prints. A run
+       whose operating point needed a pseudo-transient, gmin stepping or
+       source stepping fails.
      - bandwidth and noise rows at every corner and temperature end.
    * - The 2.56 MHz clock entered ngspice as an analog pulse, so every clock
        edge was a breakpoint and 2.5 ms of the channel took more than 70
@@ -206,12 +207,13 @@ still taken.
        twice what the ripple loop can take away, and leaves about 2 mT of
        ripple.
      - high
-     - The ccia's DC path is set by design: a replica-biased pseudo-resistor
-       of 4.5 GOhm with its wells at the output, no clamps, and reset
-       switches with no biased junction on the virtual ground. 0.25 pA of
-       extra leakage on one side moves the ccia output by 1.2 mV.
-     - the held benches' DC checks; the leakage case in the note "ccia DC
-       path with settle low".
+     - The measured error was not the DC state (first row). The DC path is
+       to be set by design: a replica-biased pseudo-resistor of 4.5 GOhm with
+       its wells at the output, no clamps, and reset switches with no biased
+       junction on the virtual ground, with which 0.25 pA of extra leakage on
+       one side moves the ccia output by 1.2 mV on a standalone deck. That
+       cell is not adopted yet and stands on the pending list.
+     - the held benches' DC checks; ccia_dc_path on the pending list.
    * - Held in phase 1, the ripple loop is an unchopped servo that makes the
        inverting stage follow V_OH, so the coil's low-frequency noise returns
        through the Hall path. A held .noise gives about 214 uT rms where

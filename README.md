@@ -32,11 +32,14 @@ and the coil are bench models in `benches/models/`, outside the IP.
 
 ## 2 Results
 
-The figures below come from the sign-off run of these sources
-(`signoff run signoff/coilsense.toml`, its spec/table.md and values.csv) on
-the schematic netlists, since no layout is drawn yet. Where a row also runs
-at -40 C and 105 C, the worse of the two is given. Rows that are not measured
-yet are on the pending list.
+The figures below come from sign-off runs of these sources on the schematic
+netlists, since no layout is drawn yet. The stab_ccia rows come from
+`signoff sim signoff/coilsense.toml stab_ccia --corner tt` (and slow, fast),
+the bandwidth and noise rows from the sign-off run of `.ci/run` on a clean
+clone of these sources (its spec/table.md and the command logs of each run),
+and the other rows from the sign-off run of the previous landing, whose
+benches are unchanged. Where a row also runs at -40 C and 105 C, the worse of
+the two is given. Rows that are not measured yet are on the pending list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -45,8 +48,8 @@ yet are on the pending list.
 | trim_step | at most 1 % | 0.3995% | 0.3993% | 0.3995% | trim |
 | bias_startup | at most 20 us | 8.96 us | 10.32 us | 7.845 us | startup |
 | servo_corner (105 C) | at most 50 Hz | 16.47 Hz | 11.83 Hz | 25.06 Hz | servo |
-| ccia_phase_margin | at least 45 deg | 61.02 | 60.17 | 60.93 | stab_ccia |
-| ccia_cm_phase_margin | at least 45 deg | 56.44 | 58.23 | 53.88 | stab_ccia |
+| ccia_phase_margin | at least 45 deg | 61.02 | 60.36 | 60.93 | stab_ccia |
+| ccia_cm_phase_margin | at least 45 deg | 56.44 | 59.03 | 53.88 | stab_ccia |
 | inverting_phase_margin | at least 45 deg | 83.84 | 83.8 | 84.13 | stab_inverting |
 | inverting_cm_phase_margin | at least 45 deg | 84 | 85.1 | 82.1 | stab_inverting |
 | integrator_phase_margin | at least 45 deg | 89.81 | 89.83 | 89.79 | stab_integrator |
@@ -56,9 +59,41 @@ yet are on the pending list.
 | servo_phase_margin | at least 45 deg | 64.23 | 60.28 | 66.71 | stab_servo |
 
 The stability rows of the ccia take the lower margin of settle low and settle
-high. The whole-channel rows (offset, ripple, supply current, gain, step
-settling, bandwidth, noise) are not measured in sign-off yet; the pending list
-gives the reason for each.
+high. Their slow figures changed from the previous landing because the seeds
+of that bench were off at slow and its operating points there had come from
+ngspice's pseudo-transient fallback.
+
+The held benches give these figures at each temperature end. A dash is a run
+that gave no value, for the reason on the pending list.
+
+| Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
+|---|---|---|---|---|---|---|---|
+| bandwidth | at least 1 MHz | 7.62 MHz | - | 7.14 MHz | - | 8.20 MHz | 7.98 MHz |
+| noise (estimate) | at most 60 uT rms | 24.09 uT | NOISE_TT105 | NOISE_SLOWM40 | NOISE_SLOW105 | NOISE_FASTM40 | NOISE_FAST105 |
+
+The noise is an estimate from .noise with the switches held. Each source is
+weighted by its transfer in spinning operation: the ripple integrator's
+outputs are held at AC ground for the sweep, because spinning its choppers
+move baseband noise away from it. Held in phase 1 with the loop closed the
+same estimate gives 171 uT rms at tt, -40 C. The chopped stages' flicker
+generators are removed. That removal also takes out the flicker of the
+inverting stage's gain resistors and the ripple loop's Rc, which carry
+baseband signal outside the choppers, and their share has not been measured.
+The ccia's pseudo-resistor noise is kept at full weight, although spinning
+moves it to f_spin, so that share is pessimistic. The coil transconductor
+gives most of the figure (23 uT of 24 at tt, -40 C).
+
+The held operating point is judged at the end of the settle run. The ccia's
+virtual grounds sat within 1 mV of their outputs at every corner and
+temperature measured except fast, 105 C, where they sat 17.5 mV above them.
+There the pmos reset switch's junction to its well at vdd leaks about 10 pA
+into each virtual ground, the clamps across the pseudo-resistor carry it,
+and the stage's high-pass corner rises to about 350 Hz against 32 Hz at tt,
+so a 10 kHz square wave sags about 10 % each half period instead of 1 %.
+These two corners are computed from the 240 fF Cf and the resistance across
+the pair and clamps, 1.9 GOhm measured at fast, 105 C and 20 GOhm at tt. A cell
+without that leakage is designed but not adopted yet (pending row
+ccia_dc_path).
 
 ## 3 Use
 
@@ -119,10 +154,16 @@ The long transients were timed on one core of this machine at tt.
 | channel, digital clock with `xtrtol=7` | 200 us | 143 s | stopped later by d_cosim "time reversal" errors |
 | channel as committed (analog clock, `xtrtol=7`) | 2.5 ms | more than 30 min | stopped by signoff at its 30-minute limit |
 | the same tt deck in ngspice without a time limit | 2.5 ms | more than 70 min | ran without error but was not waited for to the end |
-| step, Hall-gain transient and step transient | 2.3 ms and 2.9 ms | not run to the end | the run stops at the held-phase coil gain |
+| step, Hall-gain transient and step transient | 2.3 ms and 2.9 ms | not run to the end | stopped by signoff at its 30-minute limit |
 
 Slow and fast corners of the long transients have not been timed. The
 channel runs in sign-off stop at signoff's limit of 30 minutes a run, so the
-whole-channel rows are on the pending list. The whole sign-off run took 41
-minutes on 8 cores, against the 30 minutes that CI aims at, most of it in
-those stopped channel runs.
+whole-channel rows are on the pending list.
+
+The held benches were timed in the sign-off run on 8 busy cores. Their
+settle run took about 2 minutes at tt and slow, -40 C, 6 to 8 minutes at
+fast, 9.5 minutes at tt, 105 C and 23 minutes at slow, 105 C. Where the
+Newton run converged it took 4 to 6 seconds, and the small-signal sweep a
+few seconds more (the noise bench's two sweeps about 80 s). At tt and slow,
+105 C the Newton run had not converged when signoff stopped the run at 30
+minutes.

@@ -2,7 +2,7 @@
 
 ## 0 Status
 
-The cell described below was designed and run on a standalone deck, but it is not in circuits/ccia.spice. In the whole channel the held benches' settle run could not start with it at slow and fast, -40 C (the short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate, where the present cell starts at the same corners), and Newton from the settled state had not converged after 10 minutes at tt and slow, 105 C. The present cell, the first cut of section 3, keeps its virtual grounds within the 30 mV limit in the held benches, at 17 mV at fast, 105 C. The change stays on the pending list as ccia_dc_path.
+The cell described below was designed and run on a standalone deck, but it is not in circuits/ccia.spice. In the whole channel the held benches' settle run could not start with it at slow, -40 C, where the present cell starts: the short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate, with 10 ns steps and with a 50 us supply ramp, and a try with 1 ns steps was stopped unfinished after 7 minutes. It was not tried with the 2 ns retry that fast, -40 C later needed with either cell. The present cell, the first cut of section 3, keeps its virtual grounds within the 30 mV limit in the held benches, at 17.5 mV at fast, 105 C. The change stays on the pending list as ccia_dc_path.
 
 ## 1 Design
 
