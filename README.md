@@ -69,7 +69,7 @@ that gave no value, for the reason on the pending list.
 | Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
 |---|---|---|---|---|---|---|---|
 | bandwidth | at least 1 MHz | 7.62 MHz | - | 7.14 MHz | - | 8.20 MHz | 7.98 MHz |
-| noise (estimate) | at most 60 uT rms | 24.09 uT | NOISE_TT105 | NOISE_SLOWM40 | NOISE_SLOW105 | NOISE_FASTM40 | NOISE_FAST105 |
+| noise (estimate) | at most 60 uT rms | 24.09 uT | - | 26.39 uT | - | 21.79 uT | 56.77 uT |
 
 The noise is an estimate from .noise with the switches held. Each source is
 weighted by its transfer in spinning operation: the ripple integrator's
@@ -81,7 +81,8 @@ inverting stage's gain resistors and the ripple loop's Rc, which carry
 baseband signal outside the choppers, and their share has not been measured.
 The ccia's pseudo-resistor noise is kept at full weight, although spinning
 moves it to f_spin, so that share is pessimistic. The coil transconductor
-gives most of the figure (23 uT of 24 at tt, -40 C).
+gives most of the figure (23 uT of 24 at tt, -40 C). At fast, 105 C the ccia
+adds 31 uT and the coil transconductor 47 uT.
 
 The held operating point is judged at the end of the settle run. The ccia's
 virtual grounds sat within 1 mV of their outputs at every corner and
