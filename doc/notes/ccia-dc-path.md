@@ -16,7 +16,7 @@ The diode clamps across the pair are removed. At 105 C their conductance at zero
 
 ## 2 Results
 
-The DC state comes from the standalone settle deck of section 4, on the fixture of stab_ccia (bias, Hall stand-in, spin_switch held in phase 1, 50 kOhm loads to vdd/2) with settle low.
+The DC state comes from the standalone settle deck of section 4, a scratch deck that is not committed, on the fixture of stab_ccia (bias, Hall stand-in, spin_switch held in phase 1, 50 kOhm loads to vdd/2) with settle low.
 
 | Corner | Temp | vgp - out_p | vgn - out_n | out_p - out_n | High-pass corner |
 |---|---|---|---|---|---|
