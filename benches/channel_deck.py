@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
-from measure import MeasureError, read_ascii_raw, read_printed  # noqa: E402
+from measure import (NOT_A_SOLUTION, MeasureError, read_ascii_raw, read_printed,  # noqa: E402
+                     solution_method)
 
 ROOT = Path.cwd()
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -58,32 +59,66 @@ Vddl   vddl  0  {vddl}"""
 RAMP = """Vdd    vdd   0  pwl(0 0 10u {vdd})
 Vddl   vddl  0  pwl(0 0 10u {vddl})"""
 
-# The pseudo-resistor nodes carry a few pA, so ngspice's gmin of 1e-12 S would
-# pull them by volts, and it stays on every node after a stepped operating
-# point. Newton from the settled state needs far more than the default
-# iteration count at fast, -40 C.
-HELD_OPTIONS = ".options method=gear gmin=1e-15 itl1=10000"
+# The pseudo-resistor nodes carry a few pA, so ngspice's device gmin of
+# 1e-12 S would pull them by volts. Newton gets 100 iterations (ngspice's
+# least): after 200 or more the stepping that follows failed at tt, 105 C.
+HELD_OPTIONS = ".options method=gear gmin=1e-15 itl1=100 {options}"
+
+# Ways to the held operating point, tried in turn on a deck that finds the
+# operating point alone; the analysis then runs with the first that gives one.
+# At tt and slow, 105 C plain Newton does not converge from the settled state,
+# not even with every node seeded at the final solution (device-internal nodes
+# cannot be seeded) and tolerances a hundred times looser, and which of
+# ngspice's stepping methods completes there changes with as little as two
+# 1e-18 F capacitors added. 1e-12 S from every node to ground is 1 TOhm, which
+# moves a held node by 0.16 mV through its 100 MOhm hold and adds no noise.
+STRATEGIES = [("Newton, then ngspice's gmin and source stepping", "", ""),
+              ("gmin and source stepping from the seeds, without Newton first", "",
+               "optran 1 1 1 10n 10u 0"),
+              ("1e-12 S from every node to ground (gshunt), then as the first", "gshunt=1e-12",
+               "")]
 
 # The settle run only has to come near the DC state. With the default vntol
 # and abstol it chased microvolts of solver noise on the pseudo-resistor nodes
 # with 1 us steps, and reltol 1e-3 stalled the bandgap at the settle edge.
 SETTLE_OPTIONS = ".options method=gear gmin=1e-15 vntol=1e-5 abstol=1e-11"
 
-# At fast, -40 C the first pseudo-transient stops with "timestep too small"
-# at the Hall plate model with 10 ns steps, and goes through with 2 ns.
-SETTLE_STEPS = ["10n", "2n"]
+# Starts of the settle run, tried in turn: the supplies ramped from zero, with
+# settle high from the start, and a short pseudo-transient with settle high.
+# At fast, -40 C the pseudo-transient stops with "timestep too small" at the
+# Hall plate model with 10 ns steps and goes through with 2 ns.
+RELEASE = f"{SETTLE_RELEASE} {{vddl}} {SETTLE_RELEASE + 10e-6} 0"
+SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEASE})", ""),
+                 ("a pseudo-transient with 10 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
+                  "optran 0 0 0 10n 50u 0"),
+                 ("a pseudo-transient with 2 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
+                  "optran 0 0 0 2n 50u 0")]
 
 SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle settle_level held_phases
-Vsettle settle_level 0 pwl(0 {{vddl}} {SETTLE_RELEASE} {{vddl}} {SETTLE_RELEASE + 10e-6} 0)
+Vsettle settle_level 0 {{settle}}
 {SETTLE_OPTIONS}
 .control
-optran 0 0 0 {{step}} 50u 0
+{{start}}
 tran 10u {SETTLE_END:g} {SETTLE_END - 0.02:g} 5m
 set filetype=ascii
 write settled.raw
 .endc
 .end
 """
+
+# Plain Newton, and gmin or source stepping that completed, end in a Newton
+# solution of the circuit at its own gmin with no added conductance; ngspice's
+# last fallback, the pseudo-transient, returns its end point instead
+# (measure.solution_method). Stepping can also land on another DC state than
+# the settled one, so the operating point may move the main nodes of the
+# channel only as far as the holds and the last drift of the settle run
+# explain: a few mV where it was judged, and hundreds of mV on another branch
+# (a ccia or an integrator at a rail).
+SHIFT_NODES = ["v(out_p)", "v(out_n)", "v(xdut.amp_p)", "v(xdut.amp_n)", "v(xdut.inv_p)",
+               "v(xdut.inv_n)", "v(xdut.voh_p)", "v(xdut.voh_n)", "v(xdut.xripple.int_p)",
+               "v(xdut.xripple.int_n)"]
+OP_SHIFT_LIMIT = 0.05
+
 
 # Newton does not converge while the pseudo-resistor nodes hang on their GOhm
 # elements alone. Each gets 100 MOhm to its other end at DC only: through
@@ -103,17 +138,15 @@ Vsettle settle_level 0 0
 .include nodeset.spice
 {HELD_OPTIONS}
 .control
+{{optran}}
 op
 {chr(10).join(f"let hold_{name} = i(lhold_{name})" for name, _, _ in HOLDS)}
 print {" ".join(HOLD_FIGURES)} > held_holds.txt
+print {" ".join(SHIFT_NODES)} > held_nodes.txt
 {{analysis}}
 .endc
 .end
 """
-
-# messages of the fallbacks that leave something other than a Newton solution
-FALLBACKS = ["Transient op started", "gmin stepping", "source stepping"]
-
 
 def trim_pins(code):
     return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(7))
@@ -194,40 +227,82 @@ def check_held_state(values):
     return notes
 
 
+def operating_point_shift(names, settled, op):
+    """Largest move of SHIFT_NODES from the settled state to the operating point."""
+    shift = 0.0
+    for node in SHIFT_NODES:
+        if node not in names:
+            raise MeasureError(f"the settled state lacks {node}")
+        shift = max(shift, abs(op[node] - settled[names.index(node)]))
+    if shift > OP_SHIFT_LIMIT:
+        raise MeasureError(f"the operating point lies {shift * 1e3:.1f} mV from the settled "
+                           f"state on a main node, beyond {OP_SHIFT_LIMIT * 1e3:.0f} mV: "
+                           "another DC state")
+    return shift
+
+
 def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1,
              field="dc 0 ac 1"):
-    """The held channel: settle, polish by Newton, then the analysis lines.
+    """The held channel: settle, find the operating point, then the analysis lines.
 
     The first run starts from a short pseudo-transient with settle high,
     releases it and runs on until the pseudo-resistor nodes have settled, and
     the DC state is judged at its end. The second seeds every node there and
-    finds the operating point with settle low by Newton, with the DC holds.
+    finds the operating point with settle low and the DC holds, by Newton or
+    by stepping that ends in Newton, and it must lie near the settled state.
     Bench lines in extra go into both runs. Returns the notes on the held
     state.
     """
     field_source = f"Vfield field 0 {field}\n{extra}\n"
-    settle = deck_head(folder, f"{name}: settle", code, hall, coil, STEADY) + field_source
-    for step in SETTLE_STEPS:
+    failed = []
+    for number, (start, supplies, settle, optran) in enumerate(SETTLE_STARTS, 1):
+        run = f"{name}_settle" if number == 1 else f"{name}_settle_{number}"
         try:
-            simulate(folder, f"{name}_settle", settle + SETTLE_RUN.replace("{step}", step))
+            simulate(folder, run, deck_head(folder, f"{name}: settle", code, hall, coil, supplies)
+                     + field_source + SETTLE_RUN.format(settle=settle, start=optran))
             break
         except MeasureError:
-            if step == SETTLE_STEPS[-1]:
+            if number == len(SETTLE_STARTS):
                 raise
+            failed.append(f"from {start} failed, see {run}.log")
+    notes_start = f"note: settle run started from {start}" + \
+        "".join(f"; the run {reason}" for reason in failed)
     names, table = read_ascii_raw(folder / "settled.raw")
     if "time" not in names or table[-1, names.index("time")] < SETTLE_END * (1 - 1e-6):
-        raise MeasureError(f"{name}_settle stopped before {SETTLE_END} s")
+        raise MeasureError(f"{run} stopped before {SETTLE_END} s")
     (folder / "nodeset.spice").write_text("\n".join(nodeset_lines(names, table[-1])) + "\n")
     values = {figure: settled_difference(names, table[-1], first, second)
               for figure, (first, second) in SETTLED_FIGURES.items()}
-    notes = check_held_state(values)
+    notes = [notes_start] + check_held_state(values)
 
     held = deck_head(folder, f"{name}: held", code, hall, coil, STEADY) + field_source
-    output = simulate(folder, name, held + HELD_RUN.format(analysis=analysis))
-    for message in FALLBACKS:
-        if message in output:
-            raise MeasureError(f"{name}: the operating point is not a Newton solution "
-                               f"('{message}' in {name}.log)")
+    refused = []
+    for way, options, optran in STRATEGIES:
+        try:
+            output = simulate(folder, f"{name}_op", held + HELD_RUN.format(
+                analysis="", options=options, optran=optran))
+            if NOT_A_SOLUTION in output:
+                raise MeasureError("the pseudo-transient")
+            method = solution_method(output)
+            operating_point_shift(names, table[-1], read_printed(folder / "held_nodes.txt",
+                                                                 SHIFT_NODES))
+            break
+        except MeasureError as error:
+            refused.append(f"{way}: {error}")
+    else:
+        raise MeasureError(f"{name}: no way to the operating point gave a Newton solution "
+                           "near the settled state (" + "; ".join(refused) + ")")
+    notes += [f"note: not used: {reason}" for reason in refused]
+    notes.append(f"note: held operating point with {way}, reached by {method}")
+    output = simulate(folder, name, held + HELD_RUN.format(analysis=analysis, options=options,
+                                                           optran=optran))
+    if NOT_A_SOLUTION in output:
+        raise MeasureError(f"{name}: the analysis took its operating point from the "
+                           "pseudo-transient, which the operating-point run did not")
+    shift = operating_point_shift(names, table[-1], read_printed(folder / "held_nodes.txt",
+                                                                 SHIFT_NODES))
+    notes.append(f"note: the operating point moves the main nodes by {shift * 1e3:.2f} mV "
+                 f"at most from the settled state")
     holds = read_printed(folder / "held_holds.txt", HOLD_FIGURES)
     notes.append("note: DC holds at the operating point carry " +
                  ", ".join(f"{figure[5:]} {holds[figure] * 1e15:.1f} fA" for figure in HOLD_FIGURES))

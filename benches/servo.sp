@@ -56,15 +56,25 @@ Clp      out_p  0  10p
 Cln      out_n  0  10p
 XRload   out_p  out_n  0  rppd w=0.5u l=98.5u
 
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* With settle low the servo integrator's input hangs on its GOhm element
+* alone, and Newton does not converge. A DC-only hold to the other end of the
+* element fixes its level: through 1e12 H it is open from a fraction of a
+* hertz up, so the corner is that of the bare circuit. gmin is 1e-15, since
+* 1e-12 S would pull the pseudo-resistor node by volts.
+Rhold    xservo.vgi  hold  100meg noisy=0
+Lhold    hold  xservo.tap_p  1e12
+.options gmin=1e-15
+
 .control
 set num_threads=1
 
-* The servo integrator leaves the DC problem ill-conditioned with settle low,
-* so the operating point comes from a transient ramp long enough for every
-* other loop to settle.
-optran 0 0 0 1u 1m 0
-
 op
+let hold_fa = i(lhold) * 1e15
+echo "note: the DC hold on the servo integrator's input carries $&hold_fa fA"
 let voh_offset = v(voh_p) - v(voh_n)
 let voh_common = (v(voh_p) + v(voh_n)) / 2
 echo "note: V_OH operating point $&voh_offset V differential, $&voh_common V common"

@@ -126,23 +126,19 @@ XCfn   vgn    out_n  cap_cmim w=12.6u l=12.6u
 * Pseudo-resistors
 * ------------------------------------------------------------------------------
 
-* Two subthreshold pmos in series a side, gates at vpr. The replica below sets
-* their current density, so the pair is near 20 GOhm at zero bias. A
-* gate-to-source tie would leave vg to junction leakage alone.
-XMrp1  vgp    vpr    mrp    vdd  sg13_hv_pmos w=0.5u   l=20u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
-XMrp2  out_p  vpr    mrp    vdd  sg13_hv_pmos w=0.5u   l=20u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
-XMrn1  vgn    vpr    mrn    vdd  sg13_hv_pmos w=0.5u   l=20u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
-XMrn2  out_n  vpr    mrn    vdd  sg13_hv_pmos w=0.5u   l=20u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+* Two subthreshold pmos in series a side, gates at vpr, about 4.5 GOhm at
+* zero bias (R Cf about 1.1 ms, 149 Hz, at tt and 27 C). Their wells sit at
+* the output, so the junctions on the virtual ground carry no bias and leak
+* nothing into it; they saturate at 6.6 to 9.9 pA at 105 C, far above the
+* leakage left on the node, so no clamps are needed.
+XMrp1  vgp    vpr    mrp    out_p sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+XMrp2  out_p  vpr    mrp    out_p sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+XMrn1  vgn    vpr    mrn    out_n sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+XMrn2  out_n  vpr    mrn    out_n sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
 
-* Diode-connected clamps, negligible near zero bias. They keep vg within a few
-* hundred mV of the output, where the biased pair alone saturates at pA.
-XMkp1  vgp    vgp    out_p  out_p sg13_hv_pmos w=1u    l=1u    ng=1  as=0.29p  ad=0.29p  ps=2.58u  pd=2.58u
-XMkp2  out_p  out_p  vgp    vgp  sg13_hv_pmos w=1u     l=1u    ng=1  as=0.29p  ad=0.29p  ps=2.58u  pd=2.58u
-XMkn1  vgn    vgn    out_n  out_n sg13_hv_pmos w=1u    l=1u    ng=1  as=0.29p  ad=0.29p  ps=2.58u  pd=2.58u
-XMkn2  out_n  out_n  vgn    vgn  sg13_hv_pmos w=1u     l=1u    ng=1  as=0.29p  ad=0.29p  ps=2.58u  pd=2.58u
-
-* replica at vcm, 60 nA from vcm, W/L 4800 times the pseudo-resistor's
-XMrr   vpr    vpr    vcm    vdd  sg13_hv_pmos w=60u    l=0.5u  ng=6  as=17.4p ad=17.4p ps=120.6u pd=120.6u
+* replica at vcm with its well at its source like the pair, 60 nA from vcm,
+* W/L about 4100 times the pseudo-resistor's
+XMrr   vpr    vpr    vcm    vcm  sg13_hv_pmos w=60u    l=0.5u  ng=6  as=17.4p ad=17.4p ps=120.6u pd=120.6u
 XMrs   vpr    ibias  vss    vss  sg13_hv_nmos w=0.5u   l=40u   ng=1  as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XCpr   vpr    vss    cap_cmim w=26u l=26u
 
@@ -151,10 +147,12 @@ XCpr   vpr    vss    cap_cmim w=26u l=26u
 * ------------------------------------------------------------------------------
 
 * Kept small against the 24 pF Cin, so that the follower loop in reset still
-* sees a feedback factor near 1 and its margin stays above 60 degrees.
-XMtnp  vgp    rst    out_p  vss  sg13_hv_nmos w=4u     l=0.45u ng=1  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
-XMtpp  vgp    rst_b  out_p  vdd  sg13_hv_pmos w=8u     l=0.45u ng=1  as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMtnn  vgn    rst    out_n  vss  sg13_hv_nmos w=4u     l=0.45u ng=1  as=1.16p ad=1.16p ps=8.58u  pd=8.58u
-XMtpn  vgn    rst_b  out_n  vdd  sg13_hv_pmos w=8u     l=0.45u ng=1  as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* sees a feedback factor near 1 and its margin stays above 60 degrees. Two
+* fingers each put the virtual ground on the shared middle diffusion, and the
+* pmos sits in the output's well, so that its junction there has no bias.
+XMtnp  vgp    rst    out_p  vss  sg13_hv_nmos w=4u     l=0.45u ng=2  as=1.16p ad=0.76p ps=9.16u  pd=4.76u
+XMtpp  vgp    rst_b  out_p  out_p sg13_hv_pmos w=8u    l=0.45u ng=2  as=2.32p ad=1.52p ps=17.16u pd=8.76u
+XMtnn  vgn    rst    out_n  vss  sg13_hv_nmos w=4u     l=0.45u ng=2  as=1.16p ad=0.76p ps=9.16u  pd=4.76u
+XMtpn  vgn    rst_b  out_n  out_n sg13_hv_pmos w=8u    l=0.45u ng=2  as=2.32p ad=1.52p ps=17.16u pd=8.76u
 
 .ends ccia

@@ -472,3 +472,98 @@ def test_settled_difference_reads_the_named_nodes():
 def test_settled_difference_without_the_node_fails():
     with pytest.raises(MeasureError):
         channel_deck.settled_difference(["time", "v(a)"], [0.3, 1.0], "v(a)", "v(b)")
+
+
+NEWTON_LOG = "Doing analysis at TEMP = 105.000000\nNo. of Data Rows : 1\n"
+STEPPED_LOG = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+               "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+TRANSIENT_LOG = STEPPED_LOG.replace("Note: True gmin stepping completed",
+                                    "Warning: True gmin stepping failed") + \
+    "Note: Starting source stepping\nWarning: source stepping failed\n" \
+    "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+
+SOURCE_LOG = ("Note: Starting dynamic gmin stepping\nCircuit: * noise: held\n"
+              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nNo. of Data Rows : 1\n")
+
+
+def test_operating_point_method_is_read_from_the_log():
+    assert channel_deck.solution_method(NEWTON_LOG) == "Newton"
+    assert channel_deck.solution_method(STEPPED_LOG).startswith("true gmin stepping, ending")
+    assert channel_deck.solution_method(SOURCE_LOG).startswith("source stepping, ending")
+    shared = SOURCE_LOG.replace("Note: Starting source", "OSDI(debug) n.xr1: WARNING: V(i1,c) "
+                                "voltage is greater than specified by vmaxNote: Starting source")
+    assert channel_deck.solution_method(shared).startswith("source stepping, ending")
+
+
+def test_operating_point_with_every_stepping_failed_fails():
+    log = SOURCE_LOG.replace("No. of", "Warning: source stepping failed\nNo. of")
+    with pytest.raises(MeasureError):
+        channel_deck.solution_method(log)
+
+
+def test_operating_point_from_the_pseudo_transient_fails():
+    with pytest.raises(MeasureError):
+        channel_deck.solution_method(TRANSIENT_LOG)
+
+
+def settled_and_op(moved, by):
+    names = ["time"] + channel_deck.SHIFT_NODES
+    settled = [0.3] + [1.6 + 0.01 * index for index in range(len(channel_deck.SHIFT_NODES))]
+    op = dict(zip(channel_deck.SHIFT_NODES, settled[1:]))
+    op[moved] += by
+    return names, settled, op
+
+
+@pytest.mark.parametrize("moved, by", [("v(out_p)", 0.004), ("v(xdut.xripple.int_n)", -0.004)])
+def test_operating_point_shift_is_the_largest_move(moved, by):
+    names, settled, op = settled_and_op(moved, by)
+    op["v(xdut.amp_n)"] += 0.001
+    assert channel_deck.operating_point_shift(names, settled, op) == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("by", [0.051, -0.051])
+def test_operating_point_on_another_branch_fails(by):
+    names, settled, op = settled_and_op("v(xdut.inv_p)", by)
+    with pytest.raises(MeasureError, match="another DC state"):
+        channel_deck.operating_point_shift(names, settled, op)
+
+
+def test_operating_point_shift_needs_every_node_in_the_settled_state():
+    names, settled, op = settled_and_op("v(out_p)", 0.0)
+    with pytest.raises(MeasureError):
+        channel_deck.operating_point_shift(names[:-1], settled[:-1], op)
+
+
+# ------------------------------------------------------------------------------
+# Servo corner and its operating point
+# ------------------------------------------------------------------------------
+
+def corner_case(folder, log):
+    frequency = np.logspace(-1, 5, 121)
+    s = 2j * math.pi * frequency
+    response = s / (s + 2 * math.pi * 16.5)
+    rows = [f"{f:.8e} {h.real:.8e} {h.imag:.8e}" for f, h in zip(frequency, response)]
+    (folder / "highpass.txt").write_text("\n".join(rows) + "\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, ROOT / "benches" / "post" / "corner.py"],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_corner_script_names_the_operating_point_method(tmp_path):
+    result = corner_case(tmp_path, "Note: Starting source stepping\n"
+                                   "Note: Source stepping completed\n")
+    assert result.returncode == 0
+    assert "note: operating point by source stepping" in result.stdout
+    assert "corner_hz = 16.5" in result.stdout
+
+
+@pytest.mark.parametrize("log", [None, "Note: Transient op started\n"
+                                       "Note: Transient op finished successfully\n"])
+def test_corner_script_fails_without_a_newton_operating_point(tmp_path, log):
+    result = corner_case(tmp_path, log)
+    assert result.returncode != 0
+    assert "corner_hz" not in result.stdout

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -413,6 +414,32 @@ def periodic_difference(time, signal, step_time, period, periods, points_per_per
     now = np.interp(grid, time, signal)
     before = np.interp(grid - span, time, signal)
     return grid - step_time, now - before
+
+
+# ngspice's last fallback for an operating point, a pseudo-transient whose end
+# is not a DC solution; Newton, and gmin or source stepping that completed, end
+# in a Newton solution of the circuit at its own gmin
+NOT_A_SOLUTION = "Transient op started"
+
+
+def solution_method(output):
+    """How ngspice reached the operating point, from its log.
+
+    ngspice notes each stepping method that it starts, and it starts one only
+    after the one before has failed. It warns of a failure but not always, and
+    prints nothing when a method completes. Device warnings on the standard
+    error can share a line with these notes.
+    """
+    if NOT_A_SOLUTION in output:
+        raise MeasureError("the operating point came from the pseudo-transient")
+    started = re.findall(r"note: starting ([a-z0-9 ]+? stepping)", output.lower())
+    failed = set(re.findall(r"warning: ([a-z0-9 ]+? stepping) failed", output.lower()))
+    # ngspice starts a method only after the one before it failed
+    if not started:
+        return "Newton"
+    if started[-1] in failed:
+        raise MeasureError("every stepping method that ngspice started failed")
+    return started[-1] + ", ending in Newton at the circuit's gmin"
 
 
 def fail(message):

@@ -32,14 +32,14 @@ and the coil are bench models in `benches/models/`, outside the IP.
 
 ## 2 Results
 
-The figures below come from sign-off runs of these sources on the schematic
-netlists, since no layout is drawn yet. The stab_ccia rows come from
-`signoff sim signoff/coilsense.toml stab_ccia --corner tt` (and slow, fast),
-the bandwidth and noise rows from the sign-off run of `.ci/run` on a clean
-clone of these sources (its spec/table.md and the command logs of each run),
-and the other rows from the sign-off run of the previous landing, whose
-benches are unchanged. Where a row also runs at -40 C and 105 C, the worse of
-the two is given. Rows that are not measured yet are on the pending list.
+The figures below come from runs of these sources on the schematic netlists,
+since no layout is drawn yet. The stab_ccia, servo, bandwidth and noise rows
+come from `signoff sim signoff/coilsense.toml BENCH --schematic` of each bench
+at every corner and temperature (its spec/table.md and the command logs of
+each run); the other rows come from the sign-off run of the previous landing,
+whose blocks and benches they use are unchanged. Where a row also runs at
+-40 C and 105 C, the worse of the two is given. Rows that are not measured yet
+are on the pending list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -47,9 +47,9 @@ the two is given. Rows that are not measured yet are on the pending list.
 | trim_high | at least 25 % | 25.14% | 25.13% | 25.15% | trim |
 | trim_step | at most 1 % | 0.3995% | 0.3993% | 0.3995% | trim |
 | bias_startup | at most 20 us | 8.96 us | 10.32 us | 7.845 us | startup |
-| servo_corner (105 C) | at most 50 Hz | 16.47 Hz | 11.83 Hz | 25.06 Hz | servo |
-| ccia_phase_margin | at least 45 deg | 61.02 | 60.36 | 60.93 | stab_ccia |
-| ccia_cm_phase_margin | at least 45 deg | 56.44 | 59.03 | 53.88 | stab_ccia |
+| servo_corner (105 C) | at most 50 Hz | 16.63 Hz | 11.57 Hz | 26.21 Hz | servo |
+| ccia_phase_margin | at least 45 deg | 61.76 | 61.52 | 61.4 | stab_ccia |
+| ccia_cm_phase_margin | at least 45 deg | 55.75 | 57.9 | 53.37 | stab_ccia |
 | inverting_phase_margin | at least 45 deg | 83.84 | 83.8 | 84.13 | stab_inverting |
 | inverting_cm_phase_margin | at least 45 deg | 84 | 85.1 | 82.1 | stab_inverting |
 | integrator_phase_margin | at least 45 deg | 89.81 | 89.83 | 89.79 | stab_integrator |
@@ -59,42 +59,46 @@ the two is given. Rows that are not measured yet are on the pending list.
 | servo_phase_margin | at least 45 deg | 64.23 | 60.28 | 66.71 | stab_servo |
 
 The stability rows of the ccia take the lower margin of settle low and settle
-high. Their slow figures changed from the previous landing because the seeds
-of that bench were off at slow and its operating points there had come from
-ngspice's pseudo-transient fallback.
+high, for the ccia cell with the replica-biased DC path (below); each of its
+runs found the operating point by Newton.
 
-The held benches give these figures at each temperature end. A dash is a run
-that gave no value, for the reason on the pending list.
+The held benches give these figures at each temperature end (`signoff sim
+signoff/coilsense.toml bandwidth --schematic`, and the same for noise).
 
 | Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
 |---|---|---|---|---|---|---|---|
-| bandwidth | at least 1 MHz | 7.62 MHz | - | 7.14 MHz | - | 8.20 MHz | 7.98 MHz |
-| noise (estimate) | at most 60 uT rms | 24.09 uT | - | 26.39 uT | - | 21.79 uT | 56.77 uT |
+| bandwidth | at least 1 MHz | 7.62 MHz | 7.48 MHz | 7.14 MHz | 7.03 MHz | 8.20 MHz | 8.00 MHz |
+| noise (estimate) | at most 60 uT rms | 27.21 uT | 43.79 uT | 29.97 uT | 46.99 uT | 24.52 uT | 41.35 uT |
+| settled ccia input to output (bandwidth run) | at most 30 mV | 0.26 mV | 0.16 mV | 0.08 mV | 0.22 mV | 0.13 mV | 0.12 mV |
+| settled inverting stage split (bandwidth run) | at most 0.5 V | 10.0 mV | 11.4 mV | 7.0 mV | 8.6 mV | 11.5 mV | 12.4 mV |
 
 The noise is an estimate from .noise with the switches held. Each source is
 weighted by its transfer in spinning operation: the ripple integrator's
 outputs are held at AC ground for the sweep, because spinning its choppers
 move baseband noise away from it. Held in phase 1 with the loop closed the
-same estimate gives 171 uT rms at tt, -40 C. The chopped stages' flicker
+same estimate gives 186 uT rms at tt, -40 C. The chopped stages' flicker
 generators are removed. That removal also takes out the flicker of the
 inverting stage's gain resistors and the ripple loop's Rc, which carry
 baseband signal outside the choppers, and their share has not been measured.
 The ccia's pseudo-resistor noise is kept at full weight, although spinning
 moves it to f_spin, so that share is pessimistic. The coil transconductor
-gives most of the figure (23 uT of 24 at tt, -40 C). At fast, 105 C the ccia
-adds 31 uT and the coil transconductor 47 uT.
+gives most of the figure (23.8 uT of 27.2 at tt, -40 C, the ccia 12.5 uT). At
+slow, 105 C the coil transconductor adds 40.9 uT and the ccia 22.0 uT.
 
 The held operating point is judged at the end of the settle run. The ccia's
-virtual grounds sat within 1 mV of their outputs at every corner and
-temperature measured except fast, 105 C, where they sat 17.5 mV above them.
-There the pmos reset switch's junction to its well at vdd leaks about 10 pA
-into each virtual ground, the clamps across the pseudo-resistor carry it,
-and the stage's high-pass corner rises to about 350 Hz against 32 Hz at tt,
-so a 10 kHz square wave sags about 10 % each half period instead of 1 %.
-These two corners are computed from the 240 fF Cf and the resistance across
-the pair and clamps, 1.9 GOhm measured at fast, 105 C and 20 GOhm at tt. A cell
-without that leakage is designed but not adopted yet (pending row
-ccia_dc_path).
+virtual grounds sat within 0.26 mV of their outputs at every corner and
+temperature (table above). The ccia's DC path is a replica-biased
+pseudo-resistor pair of about 4.5 GOhm with its wells at the outputs, and no
+junction on the virtual grounds carries bias (note "ccia DC path with settle
+low"). With the 240 fF Cf that puts the stage's high-pass corner at 149 Hz at
+tt, 27 C and between 95 Hz (fast, -40 C) and 223 Hz (fast, 105 C), so a 10 kHz
+square wave sags 4.6 % over each half period at tt and 2.9 % to 6.8 % over the
+corners. These corner figures come from an .ac of the stage alone on a
+standalone deck, which is not committed; they were not measured in the
+channel. At tt and slow, 105 C Newton alone does not find the held operating
+point; there the benches used ngspice's stepping with 1e-12 S from every node
+to ground, which puts about 20 pA through the ccia's DC holds, that is 2 mV
+across them (section 4).
 
 ## 3 Use
 
@@ -134,16 +138,26 @@ reason. With settle low the ccia's virtual grounds and the servo integrator's
 input have no DC path but their pseudo-resistors, so their DC level is set by
 pA over time constants of up to a second, and a short pseudo-transient never
 reaches it. `benches/channel_deck.py` therefore finds the held operating point
-in two ngspice runs. The first settles the channel for 0.3 s, with settle high
-for its first 1 ms. The second seeds every node with the end state of the
-first and finds the operating point with settle low by Newton alone, with a
-DC-only hold (100 MOhm in series with 1e12 H) on the servo integrator's input,
-without which Newton does not converge. A held run fails when ngspice had to
-fall back to a pseudo-transient, gmin stepping or source stepping, when a ccia
-virtual ground sits more than 30 mV from its output, when the inverting stage
-is split by more than 0.5 V, or when the servo integrator's input sits more
-than 30 mV from its tap at the end of the settle run. Each held run prints
-these three figures as notes.
+in ngspice runs of its own. The first settles the channel for 0.3 s from the
+supplies ramped from zero, with settle high for its first 1 ms (falling back
+to a short pseudo-transient start where the ramp fails). Its end state is the
+DC state that is judged. The next seeds every node with that end state and
+finds the operating point with settle low, with a DC-only hold (100 MOhm in
+series with 1e12 H) from each of the three pseudo-resistor nodes to the other
+end of its element, without which Newton does not converge. It tries three
+ways in turn: Newton followed by ngspice's gmin and source stepping; the
+stepping alone from the seeds; and the first again with 1e-12 S from every
+node to ground (gshunt). Each of these ends in a Newton solution; ngspice's
+last fallback, a pseudo-transient, does not and is refused. An operating point
+that lies more than 50 mV from the settled state on a main node of the
+channel is another DC state and is refused too. The analysis then runs with
+the first way that gave one. A held run fails when no way gives an operating
+point, when a ccia virtual ground sits more than 30 mV from its output, when
+the inverting stage is split by more than 0.5 V, or when the servo
+integrator's input sits more than 30 mV from its tap at the end of the settle
+run. Each held run prints these figures, the way used and why the others were
+not, the shift of the operating point from the settled state and the hold
+currents as notes.
 
 ## 5 CPU time
 
@@ -161,10 +175,13 @@ Slow and fast corners of the long transients have not been timed. The
 channel runs in sign-off stop at signoff's limit of 30 minutes a run, so the
 whole-channel rows are on the pending list.
 
-The held benches were timed in the sign-off run on 8 busy cores. Their
-settle run took about 2 minutes at tt and slow, -40 C, 6 to 8 minutes at
-fast, 9.5 minutes at tt, 105 C and 23 minutes at slow, 105 C. Where the
-Newton run converged it took 4 to 6 seconds, and the small-signal sweep a
-few seconds more (the noise bench's two sweeps about 80 s). At tt and slow,
-105 C the Newton run had not converged when signoff stopped the run at 30
-minutes.
+The held benches were timed in the `signoff sim` runs of section 2, twelve
+runs at once on 8 cores, by the times at which their files were written. The
+settle run from the supply ramp took 4 minutes at slow, 105 C, 6 minutes at
+tt, 105 C, 12 minutes at slow, -40 C and 18 to 19 minutes at tt and fast,
+-40 C; at fast, 105 C the ramp start failed and the pseudo-transient start
+ended after 12 minutes in all. Where Newton found the operating point the
+operating-point deck took under 10 seconds. At tt and slow, 105 C the two
+refused ways and the gshunt way took 11 to 13 minutes together, and the noise
+analysis after them 2.5 to 4 minutes. The longest run, tt, 105 C, took 23
+minutes, and the benches set signoff's limit to 45 minutes a run.

@@ -2,7 +2,7 @@
 
 ## 0 Status
 
-The cell described below was designed and run on a standalone deck, but it is not in circuits/ccia.spice. In the whole channel the held benches' settle run could not start with it at slow, -40 C, where the present cell starts: the short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate, with 10 ns steps and with a 50 us supply ramp, and a try with 1 ns steps was stopped unfinished after 7 minutes. It was not tried with the 2 ns retry that fast, -40 C later needed with either cell. The present cell, the first cut of section 3, keeps its virtual grounds within the 30 mV limit in the held benches, at 17.5 mV at fast, 105 C. The change stays on the pending list as ccia_dc_path.
+The cell described below is circuits/ccia.spice. At first it was not adopted: in the whole channel the held benches' settle run could not start with it at slow, -40 C, where the first cut started. The short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate, with 10 ns steps and with a 50 us supply ramp, and a try with 1 ns steps was stopped unfinished after 7 minutes; later the 2 ns retry failed as well. The held benches now start the settle run from the supplies ramped from zero (note "channel: held operating point with settle low"), and with that start the cell's held state at slow, -40 C came to 0.08 mV between virtual ground and output, with the operating point found by Newton and the bandwidth at 7.14 MHz (`signoff sim` of the bandwidth bench at that corner). At tt, 105 C it came to 0.17 mV, where the first cut had 21.9 mV. The sign-off run's figures at every corner are in the README.
 
 ## 1 Design
 
