@@ -2,7 +2,7 @@
 
 ## 0 Status
 
-The cell described below is circuits/ccia.spice. At first it was not adopted: in the whole channel the held benches' settle run could not start with it at slow, -40 C, where the first cut started. The short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate, with 10 ns steps and with a 50 us supply ramp, and a try with 1 ns steps was stopped unfinished after 7 minutes; later the 2 ns retry failed as well. The held benches now start the settle run from the supplies ramped from zero (note "channel: held operating point with settle low"), and with that start the cell's held state at slow, -40 C came to 0.08 mV between virtual ground and output, with the operating point found by Newton and the bandwidth at 7.14 MHz (`signoff sim` of the bandwidth bench at that corner). At tt, 105 C it came to 0.17 mV, where the first cut had 21.9 mV. The sign-off run's figures at every corner are in the README.
+The cell described below is circuits/ccia.spice. At first it was not adopted: in the whole channel the held benches' settle run could not start with it at slow, -40 C, where the first cut started. The short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate, with 10 ns steps and with a 50 us supply ramp, and a try with 1 ns steps was stopped unfinished after 7 minutes; later the 2 ns retry failed as well. The held benches now start the settle run from the supplies ramped from zero (note "channel: held operating point with settle low"), and with that start the cell's held state at slow, -40 C came to 0.08 mV between virtual ground and output, with the operating point found by Newton and the bandwidth at 7.14 MHz (`signoff sim` of the bandwidth bench at that corner). At tt, 105 C it came to 0.17 mV, where the first cut had 21.9 mV. The figures of the `signoff sim` runs of the held benches at every corner and temperature are in the README.
 
 ## 1 Design
 

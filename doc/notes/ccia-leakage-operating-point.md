@@ -14,4 +14,4 @@ Leakage is a real effect at the hot corner, not only a simulator one. With the l
 
 ## 3 Status
 
-The operating points of section 1 came from ngspice's pseudo-transient fallback and were not DC solutions (note "channel: held operating point with settle low"). The leakage of section 2 was real. It comes almost all from the pmos reset switch's junction to its well at vdd. A cell that removes it is drawn up in the note "ccia DC path with settle low" but not adopted yet.
+The operating points of section 1 came from ngspice's pseudo-transient fallback and were not DC solutions (note "channel: held operating point with settle low"). The leakage of section 2 was real. It comes almost all from the pmos reset switch's junction to its well at vdd. A cell that removes it is drawn up in the note "ccia DC path with settle low" and is now the ccia cell.

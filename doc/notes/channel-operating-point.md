@@ -21,4 +21,4 @@ Stepping can end on another DC state. At slow, 105 C, with the first cut of the 
 
 The settle run now starts from the supplies ramped from zero in 10 us with settle high, as the chip powers up, and falls back to the short pseudo-transient with 10 ns and then 2 ns steps. With the ccia cell of the note "ccia DC path with settle low" the pseudo-transient stopped with "timestep too small" at slow, -40 C even with 2 ns steps (the bias block's start-up node went to -3.2 V), and the ramp went through. At fast, 105 C the ramp start stops 3 us into the ramp with "timestep too small" at the bandgap's npn13G2 in hall_bias (`signoff sim` of the bandwidth bench at that corner), as the note "hall_bias: bandgap transistors stop a long transient" saw at tt during power-up, and the pseudo-transient start with 10 ns steps goes through; the bench names the failed start and its log in a note. At fast, -40 C the ramp start ended closer to the DC state than the pseudo-transient had (0.05 mV against 8.58 mV of operating-point shift, 0.07 mV against 0.46 mV of ccia error).
 
-With the first-cut ccia the virtual grounds settled within 1 mV of their outputs at tt and slow, -40 C, and 17.5 mV, 21.9 mV and 24.7 mV above them at fast, tt and slow, 105 C (scratch runs), close to the 30 mV limit. The cell of the note "ccia DC path with settle low" replaced it: 0.08 mV at slow, -40 C and 0.17 mV at tt, 105 C in the same benches. The sign-off run's figures are in the README.
+With the first-cut ccia the virtual grounds settled within 1 mV of their outputs at tt and slow, -40 C, and 17.5 mV, 21.9 mV and 24.7 mV above them at fast, tt and slow, 105 C (scratch runs), close to the 30 mV limit. The cell of the note "ccia DC path with settle low" replaced it: 0.08 mV at slow, -40 C and 0.17 mV at tt, 105 C in the same benches. The figures of the `signoff sim` runs of the held benches at every corner and temperature are in the README.
