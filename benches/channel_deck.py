@@ -70,8 +70,9 @@ HELD_OPTIONS = ".options method=gear gmin=1e-15 itl1=100 {options}"
 # not even with every node seeded at the final solution (device-internal nodes
 # cannot be seeded) and tolerances a hundred times looser, and which of
 # ngspice's stepping methods completes there changes with as little as two
-# 1e-18 F capacitors added. 1e-12 S from every node to ground is 1 TOhm, which
-# moves a held node by 0.16 mV through its 100 MOhm hold and adds no noise.
+# 1e-18 F capacitors added. 1e-12 S from every node to ground is 1 TOhm a node
+# and adds no noise; on a ccia virtual ground, with the inner nodes of its
+# capacitors and devices, it drew about 20 pA, 2 mV across the hold.
 STRATEGIES = [("Newton, then ngspice's gmin and source stepping", "", ""),
               ("gmin and source stepping from the seeds, without Newton first", "",
                "optran 1 1 1 10n 10u 0"),
@@ -85,8 +86,9 @@ SETTLE_OPTIONS = ".options method=gear gmin=1e-15 vntol=1e-5 abstol=1e-11"
 
 # Starts of the settle run, tried in turn: the supplies ramped from zero, with
 # settle high from the start, and a short pseudo-transient with settle high.
-# At fast, -40 C the pseudo-transient stops with "timestep too small" at the
-# Hall plate model with 10 ns steps and goes through with 2 ns.
+# At fast, 105 C the ramp stops with "timestep too small" at the bandgap's
+# npn13G2. At fast, -40 C the pseudo-transient stopped at the Hall plate model
+# with 10 ns steps and went through with 2 ns.
 RELEASE = f"{SETTLE_RELEASE} {{vddl}} {SETTLE_RELEASE + 10e-6} 0"
 SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEASE})", ""),
                  ("a pseudo-transient with 10 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
