@@ -60,7 +60,9 @@ are on the pending list.
 
 The stability rows of the ccia take the lower margin of settle low and settle
 high, for the ccia cell with the replica-biased DC path (below); each of its
-runs found the operating point by Newton.
+runs found the operating point by Newton. The servo and combiner margins are taken
+about the end of a 1 ms pseudo-transient, not a DC solution (pending rows
+stab_servo_operating_point and stab_combiner_operating_point).
 
 The held benches give these figures at each temperature end (`signoff sim
 signoff/coilsense.toml bandwidth --schematic`, and the same for noise).
