@@ -130,7 +130,8 @@ XCfn   vgn    out_n  cap_cmim w=12.6u l=12.6u
 * zero bias (R Cf about 1.1 ms, 149 Hz, at tt and 27 C). Their wells sit at
 * the output, so the junctions on the virtual ground carry no bias and leak
 * nothing into it; they saturate at 6.6 to 9.9 pA at 105 C, far above the
-* leakage left on the node, so no clamps are needed.
+* leakage left on the node, so no clamps are needed (figures from the
+* standalone deck of the note "ccia DC path with settle low").
 XMrp1  vgp    vpr    mrp    out_p sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
 XMrp2  out_p  vpr    mrp    out_p sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
 XMrn1  vgn    vpr    mrn    out_n sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u

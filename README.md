@@ -32,14 +32,13 @@ and the coil are bench models in `benches/models/`, outside the IP.
 
 ## 2 Results
 
-The figures below come from runs of these sources on the schematic netlists,
-since no layout is drawn yet. The stab_ccia, servo, bandwidth and noise rows
-come from `signoff sim signoff/coilsense.toml BENCH --schematic` of each bench
-at every corner and temperature (its spec/table.md and the command logs of
-each run); the other rows come from the sign-off run of the previous landing,
-whose blocks and benches they use are unchanged. Where a row also runs at
--40 C and 105 C, the worse of the two is given. Rows that are not measured yet
-are on the pending list.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of
+commit 6ae1961, whose circuits and benches are these, on the schematic
+netlists, since no layout is drawn yet (its spec/values.csv and the command
+logs of each run). The bandwidth, noise, servo and stab_ccia figures were the
+same in `signoff sim signoff/coilsense.toml BENCH --schematic` of each bench.
+Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
+that are not measured yet are on the pending list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -64,8 +63,8 @@ runs found the operating point by Newton. The servo and combiner margins are tak
 about the end of a 1 ms pseudo-transient, not a DC solution (pending rows
 stab_servo_operating_point and stab_combiner_operating_point).
 
-The held benches give these figures at each temperature end (`signoff sim
-signoff/coilsense.toml bandwidth --schematic`, and the same for noise).
+The held benches give these figures at each temperature end, in the same
+sign-off run.
 
 | Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
 |---|---|---|---|---|---|---|---|
