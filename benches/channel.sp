@@ -19,7 +19,7 @@ Vddl   vddl  0  pwl(0 0 10u {vddl})
 * Sequencer
 * ------------------------------------------------------------------------------
 
-Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
+Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast spinning_phases
 
 * ------------------------------------------------------------------------------
 * Sensors and load
@@ -35,7 +35,7 @@ Xcoil  coil_p coil_n field coil
 Xload  out_p out_n adc_load
 
 * gain-match trim at the nominal code 64
-Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle
+Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle fast
 +      0 0 0 0 0 0 vdd
 +      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
 

@@ -48,7 +48,7 @@ DECK_HEAD = """* {title}
 Xplate hall_a hall_b hall_c hall_d field hall_plate sens={hall}
 Xcoil  coil_p coil_n field coil sens={coil}
 Xload  out_p out_n adc_load
-Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle
+Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle fast
 +      {trim}
 +      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
 """
@@ -96,7 +96,7 @@ SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEA
                  ("a pseudo-transient with 2 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
                   "optran 0 0 0 2n 50u 0")]
 
-SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle settle_level held_phases
+SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
 Vsettle settle_level 0 {{settle}}
 {SETTLE_OPTIONS}
 .control
@@ -134,7 +134,7 @@ HOLD_LINES = "\n".join(f"Rhold_{name} {node} hold_{name} 100meg noisy=0\n"
                        f"Lhold_{name} hold_{name} {other} 1e12" for name, node, other in HOLDS)
 HOLD_FIGURES = [f"hold_{name}" for name, _, _ in HOLDS]
 
-HELD_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle settle_level held_phases
+HELD_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
 Vsettle settle_level 0 0
 {HOLD_LINES}
 .include nodeset.spice

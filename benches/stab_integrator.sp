@@ -35,6 +35,8 @@ Vr2      r2    0  0
 Vr2b     r2b   0  {vdd}
 Vopen    open  0  0
 Vopenb   openb 0  {vdd}
+Vslow    slow  0  0
+Vslowb   slowb 0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Hall back end
@@ -50,7 +52,7 @@ XRLp     out_p  mid  0  rppd  w=0.5u l=7623u
 XRLn     out_n  mid  0  rppd  w=0.5u l=7623u
 
 Xdut     vdd  0  ib_ripple  vcm  out_p  out_n  mid  mid  sum_p  sum_n  r1  r1b  r2  r2b
-+        open  openb  open  openb  ripple_loop
++        open  openb  open  openb  slow  slowb  ripple_loop
 
 * ------------------------------------------------------------------------------
 * Tian probes in place of the straight output-chopper switches

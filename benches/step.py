@@ -63,7 +63,7 @@ def hall_gain(folder):
     field = (f"pwl(0 {HALL_FIELD_MT} {REVERSAL_TIME} {HALL_FIELD_MT} "
              f"{REVERSAL_TIME + 10e-6} {-HALL_FIELD_MT})")
     text = deck_head(folder, "Hall gain", NOMINAL_CODE, 1, 0, RAMP) + f"""
-Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
+Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast spinning_phases
 Vfield field 0 {field}
 {TRANSIENT_OPTIONS}.control
 set wr_singlescale
@@ -98,7 +98,7 @@ def step_run(folder, code):
     field = (f"pwl(0 0 {STEP_TIME} 0 {STEP_TIME + edge} 1 {PLUS_TIME} 1 "
              f"{PLUS_TIME + ramp} 5 {MINUS_TIME} 5 {MINUS_TIME + ramp} -5)")
     text = deck_head(folder, "step", code, 1, 1, RAMP) + f"""
-Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle spinning_phases
+Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast spinning_phases
 Vfield field 0 {field}
 {TRANSIENT_OPTIONS}.control
 set wr_singlescale

@@ -2,7 +2,7 @@
 * channel.spice    Hall and coil current-sensing channel, top level
 * ==============================================================================
 
-.subckt channel vdd vss vddl sense1 sense2 bias demod ripple1 ripple2 settle
+.subckt channel vdd vss vddl sense1 sense2 bias demod ripple1 ripple2 settle fast
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n
 
@@ -24,6 +24,7 @@ Xls_d    vdd vss vddl demod   d2 d2_b d1 d1_b level_shifter_bbm
 Xls_r1   vdd vss vddl ripple1 r1 r1_b level_shifter
 Xls_r2   vdd vss vddl ripple2 r2 r2_b level_shifter
 Xls_st   vdd vss vddl settle  rst rst_b level_shifter
+Xls_f    vdd vss vddl fast    f f_b level_shifter
 
 * ------------------------------------------------------------------------------
 * Hall path
@@ -36,7 +37,7 @@ Xinv     vdd vss ib_inv vcm dem_p dem_n sum_p sum_n inv_p inv_n d1 d1_b d2 d2_b 
 * V_OH and the inverting stage output carry the field with the same sign, so
 * the buffered V_OH pair is crossed into the ripple loop to cancel it there.
 Xripple  vdd vss ib_ripple vcm inv_p inv_n vohb_n vohb_p sum_p sum_n
-+        r1 r1_b r2 r2_b d1 d1_b d2 d2_b ripple_loop
++        r1 r1_b r2 r2_b d1 d1_b d2 d2_b f f_b ripple_loop
 
 * ------------------------------------------------------------------------------
 * Coil path and combiner

@@ -2,7 +2,7 @@
 * ripple_loop.spice    chopped integrator of the ripple-reduction loop
 * ==============================================================================
 
-.subckt ripple_loop vdd vss ibias vcm sen_p sen_n voh_p voh_n inj_p inj_n r1 r1_b r2 r2_b d1 d1_b d2 d2_b
+.subckt ripple_loop vdd vss ibias vcm sen_p sen_n voh_p voh_n inj_p inj_n r1 r1_b r2 r2_b d1 d1_b d2 d2_b f f_b
 
 * ------------------------------------------------------------------------------
 * Input resistors

@@ -13,21 +13,24 @@ module sequencer (
     output logic demod,
     output logic ripple1,
     output logic ripple2,
-    output logic settle
+    output logic settle,
+    output logic fast
 );
 
     // -------------------------------------------------------------------------
     // Timing
     // -------------------------------------------------------------------------
 
-    localparam int HALF_CYCLES   = 128;
-    localparam int GAP_CYCLES    = 2;
-    localparam int BLANK_CYCLES  = 8;
+    localparam int HALF_CYCLES    = 128;
+    localparam int GAP_CYCLES     = 2;
+    localparam int BLANK_CYCLES   = 8;
     localparam int SETTLE_PERIODS = 4;
+    localparam int FAST_PERIODS   = 4;
+    localparam int LAST_PERIOD    = SETTLE_PERIODS + FAST_PERIODS;
 
     logic [7:0] count;
     logic [7:0] count_next;
-    logic [2:0] periods;
+    logic [3:0] periods;
 
     assign count_next = count + 8'd1;
 
@@ -35,11 +38,11 @@ module sequencer (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count   <= 8'd0;
-            periods <= 3'd0;
+            periods <= 4'd0;
         end else begin
             count <= count_next;
-            if (count == 8'd255 && periods != SETTLE_PERIODS[2:0])
-                periods <= periods + 3'd1;
+            if (count == 8'd255 && periods != LAST_PERIOD[3:0])
+                periods <= periods + 4'd1;
         end
     end
 
@@ -69,6 +72,7 @@ module sequencer (
             ripple1 <= 1'b1;
             ripple2 <= 1'b0;
             settle  <= 1'b1;
+            fast    <= 1'b0;
         end else begin
             sense1  <= !phase_next && position_next < (HALF_CYCLES - GAP_CYCLES);
             sense2  <=  phase_next && position_next < (HALF_CYCLES - GAP_CYCLES);
@@ -76,7 +80,8 @@ module sequencer (
             demod   <= phase_next;
             ripple1 <= !phase_next && position_next >= BLANK_CYCLES;
             ripple2 <=  phase_next && position_next >= BLANK_CYCLES;
-            settle  <= periods != SETTLE_PERIODS[2:0];
+            settle  <= periods < SETTLE_PERIODS[3:0];
+            fast    <= periods >= SETTLE_PERIODS[3:0] && periods != LAST_PERIOD[3:0];
         end
     end
 
