@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 CONFIG  := signoff/coilsense.toml
 RTL     := rtl/sequencer.sv
-VVP     := build/rtl/sequencer.vvp
+VVP     := build/rtl/sequencer_clock.vvp
+BENCH   := benches/models/sequencer_clock.sv
 
 .PHONY: all rtl synth test measure signoff channel ripple-field pending clean
 
@@ -17,9 +18,10 @@ all: rtl synth
 
 rtl: $(VVP)
 
-$(VVP): $(RTL)
+# the sequencer as the benches load it, with its bench clock and reset
+$(VVP): $(RTL) $(BENCH)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $(RTL)
+	iverilog -g2012 -Wall -s sequencer_clock -o $@ $(RTL) $(BENCH)
 
 # synthesis check of the sequencer, generic cells
 synth: build/rtl/sequencer_synth.json

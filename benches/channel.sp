@@ -45,16 +45,17 @@ Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle fast
 .control
 set num_threads=1
 set wr_singlescale
-save v(out_p) v(out_n) i(Vdd) i(Vddl) i(Vha) i(Vhb) i(Vhc) i(Vhd) v(settle) v(vddl)
+save v(out_p) v(out_n) i(Vdd) i(Vddl) i(Vha) i(Vhb) i(Vhc) i(Vhd) v(settle) v(fast) v(vddl)
 + v(xdut.voh_p) v(xdut.voh_n) v(xdut.amp_p) v(xdut.amp_n) v(xdut.inv_p) v(xdut.inv_n)
 tran 200n 2.5m 0 1u uic
+rusage trantime tranpoints
 let output = v(out_p) - v(out_n)
 let supply = -i(Vdd) - i(Vddl)
 let plate = (abs(i(Vha)) + abs(i(Vhb)) + abs(i(Vhc)) + abs(i(Vhd))) / 2
 let voh = v(xdut.voh_p) - v(xdut.voh_n)
 let ccia = v(xdut.amp_p) - v(xdut.amp_n)
 let inverting = v(xdut.inv_p) - v(xdut.inv_n)
-wrdata channel.txt output supply plate v(settle) v(vddl) voh ccia inverting
+wrdata channel.txt output supply plate v(settle) v(fast) v(vddl) voh ccia inverting
 .endc
 
 .end

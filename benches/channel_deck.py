@@ -150,6 +150,35 @@ print {" ".join(SHIFT_NODES)} > held_nodes.txt
 .end
 """
 
+# With settle high the ccia's reset switches and the servo's fast settle give
+# every node a DC path, and a few time constants of the slowest loop (the
+# ripple loop held in phase 1, 1 kHz) bring the channel near its DC state. The
+# operating point from there serves figures of the coil path, which does not
+# see the ccia's DC state. Newton alone from the supplies at zero did not
+# converge, nor did ngspice's stepping.
+RESET_END = 2e-3
+RESET_SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
+Vsettle settle_level 0 pwl(0 0 10u {{vddl}})
+{SETTLE_OPTIONS}
+.control
+tran 1u {RESET_END:g} {RESET_END - 1e-4:g} 10u
+set filetype=ascii
+write settled.raw
+.endc
+.end
+"""
+RESET_RUN = """Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
+Vsettle settle_level 0 {{vddl}}
+.include nodeset.spice
+.options method=gear
+.control
+op
+{analysis}
+.endc
+.end
+"""
+
+
 def trim_pins(code):
     return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(7))
 
@@ -241,6 +270,22 @@ def operating_point_shift(names, settled, op):
                            f"state on a main node, beyond {OP_SHIFT_LIMIT * 1e3:.0f} mV: "
                            "another DC state")
     return shift
+
+
+def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="dc 0 ac 1"):
+    """The channel held with settle high: a short settle run from a supply
+    ramp, the operating point from its end state, then the analysis lines."""
+    field_source = f"Vfield field 0 {field}\n"
+    simulate(folder, f"{name}_settle", deck_head(folder, f"{name}: settle high", code, hall,
+                                                 coil, RAMP) + field_source + RESET_SETTLE_RUN)
+    names, table = read_ascii_raw(folder / "settled.raw")
+    if "time" not in names or table[-1, names.index("time")] < RESET_END * (1 - 1e-6):
+        raise MeasureError(f"{name}_settle stopped before {RESET_END} s")
+    (folder / "nodeset.spice").write_text("\n".join(nodeset_lines(names, table[-1])) + "\n")
+    output = simulate(folder, name, deck_head(folder, f"{name}: settle high", code, hall, coil,
+                                              STEADY) + field_source + RESET_RUN.format(
+                                                  analysis=analysis))
+    return [f"note: operating point with settle high, reached by {solution_method(output)}"]
 
 
 def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1,

@@ -35,8 +35,11 @@ Vr2      r2    0  0
 Vr2b     r2b   0  {vdd}
 Vopen    open  0  0
 Vopenb   openb 0  {vdd}
-Vslow    slow  0  0
-Vslowb   slowb 0  {vdd}
+
+* ripple loop mode, set by the control section
+.param fast=0
+Vfast    f     0  {fast*vdd}
+Vfastb   fb    0  {(1-fast)*vdd}
 
 * ------------------------------------------------------------------------------
 * Hall back end
@@ -52,7 +55,7 @@ XRLp     out_p  mid  0  rppd  w=0.5u l=7623u
 XRLn     out_n  mid  0  rppd  w=0.5u l=7623u
 
 Xdut     vdd  0  ib_ripple  vcm  out_p  out_n  mid  mid  sum_p  sum_n  r1  r1b  r2  r2b
-+        open  openb  open  openb  slow  slowb  ripple_loop
++        open  openb  open  openb  f  fb  ripple_loop
 
 * ------------------------------------------------------------------------------
 * Tian probes in place of the straight output-chopper switches
@@ -65,43 +68,56 @@ Itn      0  xdut.int_p  dc 0 ac 0
 
 .control
 set num_threads=1
-op
 
-* differential, voltage then current
-alter @vtp[acmag] = 0.5
-alter @vtn[acmag] = 0.5
-alter @vtn[acphase] = 180
-ac dec 20 1 1g
-let tv = -(v(xdut.int_n) - v(xdut.int_p)) / (v(xdut.chop_p) - v(xdut.chop_n))
-alter @vtp[acmag] = 0
-alter @vtn[acmag] = 0
-alter @itp[acmag] = 0.5
-alter @itn[acmag] = 0.5
-alter @itn[acphase] = 180
-ac dec 20 1 1g
-let ild = i(vtn) - i(vtp)
-let ti = -(ild - 1) / ild
-let t_dm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-wrdata loop_dm.txt t_dm
+* slow mode to loop_*.txt, fast mode to loop_*_fast.txt
+foreach mode 0 1
+  alterparam fast = $mode
+  reset
+  if $mode = 1
+    set tag = _fast
+  else
+    set tag = ""
+  end
+  op
 
-* common mode, voltage then current
-alter @itp[acmag] = 0
-alter @itn[acmag] = 0
-alter @itn[acphase] = 0
-alter @vtp[acmag] = 1
-alter @vtn[acmag] = 1
-alter @vtn[acphase] = 0
-ac dec 20 1 1g
-let tv = -(v(xdut.int_n) + v(xdut.int_p)) / (v(xdut.chop_p) + v(xdut.chop_n))
-alter @vtp[acmag] = 0
-alter @vtn[acmag] = 0
-alter @itp[acmag] = 1
-alter @itn[acmag] = 1
-ac dec 20 1 1g
-let ild = -i(vtp) - i(vtn)
-let ti = -(ild - 2) / ild
-let t_cm = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
-wrdata loop_cm.txt t_cm
+  * differential, voltage then current
+  alter @vtp[acmag] = 0.5
+  alter @vtn[acmag] = 0.5
+  alter @vtn[acphase] = 180
+  ac dec 20 1 1g
+  let tv = -(v(xdut.int_n) - v(xdut.int_p)) / (v(xdut.chop_p) - v(xdut.chop_n))
+  set voltage = $curplot
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  alter @itp[acmag] = 0.5
+  alter @itn[acmag] = 0.5
+  alter @itn[acphase] = 180
+  ac dec 20 1 1g
+  let ild = i(vtn) - i(vtp)
+  let ti = -(ild - 1) / ild
+  let t_dm = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
+  wrdata loop_dm{$tag}.txt t_dm
+
+  * common mode, voltage then current
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
+  alter @itn[acphase] = 0
+  alter @vtp[acmag] = 1
+  alter @vtn[acmag] = 1
+  alter @vtn[acphase] = 0
+  ac dec 20 1 1g
+  let tv = -(v(xdut.int_n) + v(xdut.int_p)) / (v(xdut.chop_p) + v(xdut.chop_n))
+  set voltage = $curplot
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  alter @itp[acmag] = 1
+  alter @itn[acmag] = 1
+  ac dec 20 1 1g
+  let ild = -i(vtp) - i(vtn)
+  let ti = -(ild - 2) / ild
+  let t_cm = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
+  wrdata loop_cm{$tag}.txt t_cm
+end
 .endc
 
 .end

@@ -10,10 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
-from channel_deck import (NOMINAL_CODE, RAMP, deck_head, held_run, prepare,  # noqa: E402
+from channel_deck import (NOMINAL_CODE, RAMP, deck_head, prepare, reset_run,  # noqa: E402
                           simulate)
 from measure import (MeasureError, fail, periodic_difference, read_response,  # noqa: E402
-                     read_table, settling_time, window_figures)
+                     read_table, settling_time, transient_cost, window_figures)
 
 SPIN_HZ = 1e4
 PERIOD = 1 / SPIN_HZ
@@ -23,20 +23,29 @@ UNITS_AT_ZERO = 186
 # Timing
 # ------------------------------------------------------------------------------
 
-# The ripple loop has settled 5 time constants after settle falls at the slow
-# corner, so 1.7 ms. With reset released at 20 us, half periods start at
-# 19.92 us plus whole multiples of 50 us.
-LOOP_SETTLED = 1.7e-3
-HALF_START = 19.921875e-6
-STEP_TIME = HALF_START + 34 * PERIOD / 2 + PERIOD / 4
-STEP_PERIODS = 4
-PLUS_TIME = STEP_TIME + STEP_PERIODS * PERIOD + 3e-6
-MINUS_TIME = PLUS_TIME + 4e-4
-END_TIME = MINUS_TIME + 4e-4
-LEVEL_DELAY = 2e-4
-REVERSAL_TIME = LOOP_SETTLED
-HALL_END = REVERSAL_TIME + 6e-4
+# Reset is released at 20 us and the first clock edge after it comes at
+# 20.022 us, so half periods start at 19.631 us plus whole multiples of 50 us. settle falls after 4 periods and fast after 4 more, at
+# half period 16, when the ripple loop has settled in its fast mode.
+HALF_START = 19.63125e-6
+FAST_END = HALF_START + 16 * PERIOD / 2
+
+# Hall gain at +2 mT over 2 periods from one period after the fast mode, then
+# at -2 mT over the last 2 periods. The Hall path takes over from the coil
+# path with R0 C0 = 80 us, so 0.3 ms after the reversal a 20 % gain mismatch
+# leaves about 0.2 % in the reading.
 HALL_FIELD_MT = 2.0
+HALL_WINDOW = 2 * PERIOD
+REVERSAL_TIME = FAST_END + PERIOD + HALL_WINDOW
+HALL_END = REVERSAL_TIME + 3e-4 + HALL_WINDOW
+
+# The step lands a quarter period into a phase, after 2 periods at rest in the
+# slow mode, which periodic_difference takes as the record before the step.
+STEP_PERIODS = 2
+STEP_TIME = FAST_END + STEP_PERIODS * PERIOD + PERIOD / 4
+PLUS_TIME = STEP_TIME + STEP_PERIODS * PERIOD + 3e-6
+LEVEL_DELAY = 1e-4
+MINUS_TIME = PLUS_TIME + LEVEL_DELAY + 2 * PERIOD
+END_TIME = MINUS_TIME + LEVEL_DELAY + 2 * PERIOD
 
 TRANSIENT_OPTIONS = ".options method=gear xtrtol=7\n"
 
@@ -50,7 +59,7 @@ def coil_gain(folder):
     analysis = """ac dec 10 40k 60k
 let response = v(out_p) - v(out_n)
 wrdata coil_gain.txt response"""
-    notes = held_run(folder, "coil_gain", analysis, hall=0, coil=1)
+    notes = reset_run(folder, "coil_gain", analysis, hall=0, coil=1)
     frequency, response = read_response(folder / "coil_gain.txt")
     magnitude = float(np.interp(5e4, frequency, np.abs(response)))
     in_phase = float(np.interp(5e4, frequency, response.real))
@@ -68,17 +77,18 @@ Vfield field 0 {field}
 {TRANSIENT_OPTIONS}.control
 set wr_singlescale
 save v(out_p) v(out_n)
-tran 200n {HALL_END} 0 1u uic
+tran 200n {HALL_END + 1e-6} 0 1u uic
+rusage trantime tranpoints
 let output = v(out_p) - v(out_n)
 wrdata hall_gain.txt output
 .endc
 .end
 """
-    simulate(folder, "hall_gain", text)
+    cost = transient_cost(simulate(folder, "hall_gain", text))
     table = read_table(folder / "hall_gain.txt", 2)
-    plus, _ = window_figures(table[:, 0], table[:, 1], REVERSAL_TIME - 2 * PERIOD, 2, SPIN_HZ)
-    minus, _ = window_figures(table[:, 0], table[:, 1], HALL_END - 2 * PERIOD, 2, SPIN_HZ)
-    return (plus - minus) / (2 * HALL_FIELD_MT)
+    plus, _ = window_figures(table[:, 0], table[:, 1], REVERSAL_TIME - HALL_WINDOW, 2, SPIN_HZ)
+    minus, _ = window_figures(table[:, 0], table[:, 1], HALL_END - HALL_WINDOW, 2, SPIN_HZ)
+    return (plus - minus) / (2 * HALL_FIELD_MT), cost
 
 
 def trim_code(coil, hall):
@@ -103,14 +113,15 @@ Vfield field 0 {field}
 {TRANSIENT_OPTIONS}.control
 set wr_singlescale
 save v(out_p) v(out_n) v(xdut.voh_p) v(xdut.voh_n)
-tran 200n {END_TIME} 0 1u uic
+tran 200n {END_TIME + 1e-6} 0 1u uic
+rusage trantime tranpoints
 let output = v(out_p) - v(out_n)
 let voh = v(xdut.voh_p) - v(xdut.voh_n)
 wrdata step.txt output voh
 .endc
 .end
 """
-    simulate(folder, "step", text)
+    cost = transient_cost(simulate(folder, "step", text))
     table = read_table(folder / "step.txt", 3)
     time, output, voh = table[:, 0], table[:, 1], table[:, 2]
 
@@ -123,8 +134,8 @@ wrdata step.txt output voh
     plus, _ = window_figures(time, output, PLUS_TIME + LEVEL_DELAY, 2, SPIN_HZ)
     minus, _ = window_figures(time, output, MINUS_TIME + LEVEL_DELAY, 2, SPIN_HZ)
     gain = (plus - minus) / 10e-3
-    peak_voh = float(np.max(np.abs(voh[time > LOOP_SETTLED])))
-    return settle, gain, settled, peak_voh
+    peak_voh = float(np.max(np.abs(voh[time > FAST_END])))
+    return settle, gain, settled, peak_voh, cost
 
 
 def main():
@@ -133,18 +144,22 @@ def main():
         prepare(folder)
         coil, notes = coil_gain(folder)
         print("\n".join(notes))
-        hall = hall_gain(folder)
+        hall, hall_cost = hall_gain(folder)
         print(f"note: coil path {coil * 1e3:.2f} V/T, Hall path {hall * 1e3:.2f} V/T at code "
               f"{NOMINAL_CODE}")
         code = trim_code(coil, hall)
         print(f"note: trim code {code}")
         if not 0 <= code <= 127:
             raise MeasureError(f"gain-match trim needs code {code}, outside 0 to 127")
-        settle, gain, settled, peak_voh = step_run(folder, code)
+        settle, gain, settled, peak_voh, step_cost = step_run(folder, code)
     except MeasureError as error:
         fail(str(error))
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"gain_vpt = {gain:.3f}")
+    for name, end, (cpu, points) in [("Hall gain", HALL_END, hall_cost),
+                                     ("step", END_TIME, step_cost)]:
+        print(f"note: {name} transient of {end * 1e3:.3f} ms took {cpu:.0f} s of CPU and "
+              f"{points} time points")
     print(f"note: 1 mT step settled at {settled * 1e3:.2f} mV; peak V_OH differential "
           f"{peak_voh:.4f} V")
 

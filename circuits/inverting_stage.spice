@@ -8,51 +8,13 @@
 * Gain resistors
 * ------------------------------------------------------------------------------
 
-* rhigh units of 50 kOhm, w 1 um, R1 one unit and R2 twenty in series
+* rhigh units of 50 kOhm, w 1 um: R1 one unit, R2 twenty, drawn as units and
+* simulated as one device
 XR1p     in_p   sum_p  vss  rhigh w=1u l=33.7u
 XR1n     in_n   sum_n  vss  rhigh w=1u l=33.7u
 
-XR2p01   out_p  r2p01  vss  rhigh w=1u l=33.7u
-XR2p02   r2p01  r2p02  vss  rhigh w=1u l=33.7u
-XR2p03   r2p02  r2p03  vss  rhigh w=1u l=33.7u
-XR2p04   r2p03  r2p04  vss  rhigh w=1u l=33.7u
-XR2p05   r2p04  r2p05  vss  rhigh w=1u l=33.7u
-XR2p06   r2p05  r2p06  vss  rhigh w=1u l=33.7u
-XR2p07   r2p06  r2p07  vss  rhigh w=1u l=33.7u
-XR2p08   r2p07  r2p08  vss  rhigh w=1u l=33.7u
-XR2p09   r2p08  r2p09  vss  rhigh w=1u l=33.7u
-XR2p10   r2p09  r2p10  vss  rhigh w=1u l=33.7u
-XR2p11   r2p10  r2p11  vss  rhigh w=1u l=33.7u
-XR2p12   r2p11  r2p12  vss  rhigh w=1u l=33.7u
-XR2p13   r2p12  r2p13  vss  rhigh w=1u l=33.7u
-XR2p14   r2p13  r2p14  vss  rhigh w=1u l=33.7u
-XR2p15   r2p14  r2p15  vss  rhigh w=1u l=33.7u
-XR2p16   r2p15  r2p16  vss  rhigh w=1u l=33.7u
-XR2p17   r2p16  r2p17  vss  rhigh w=1u l=33.7u
-XR2p18   r2p17  r2p18  vss  rhigh w=1u l=33.7u
-XR2p19   r2p18  r2p19  vss  rhigh w=1u l=33.7u
-XR2p20   r2p19  sum_p  vss  rhigh w=1u l=33.7u
-
-XR2n01   out_n  r2n01  vss  rhigh w=1u l=33.7u
-XR2n02   r2n01  r2n02  vss  rhigh w=1u l=33.7u
-XR2n03   r2n02  r2n03  vss  rhigh w=1u l=33.7u
-XR2n04   r2n03  r2n04  vss  rhigh w=1u l=33.7u
-XR2n05   r2n04  r2n05  vss  rhigh w=1u l=33.7u
-XR2n06   r2n05  r2n06  vss  rhigh w=1u l=33.7u
-XR2n07   r2n06  r2n07  vss  rhigh w=1u l=33.7u
-XR2n08   r2n07  r2n08  vss  rhigh w=1u l=33.7u
-XR2n09   r2n08  r2n09  vss  rhigh w=1u l=33.7u
-XR2n10   r2n09  r2n10  vss  rhigh w=1u l=33.7u
-XR2n11   r2n10  r2n11  vss  rhigh w=1u l=33.7u
-XR2n12   r2n11  r2n12  vss  rhigh w=1u l=33.7u
-XR2n13   r2n12  r2n13  vss  rhigh w=1u l=33.7u
-XR2n14   r2n13  r2n14  vss  rhigh w=1u l=33.7u
-XR2n15   r2n14  r2n15  vss  rhigh w=1u l=33.7u
-XR2n16   r2n15  r2n16  vss  rhigh w=1u l=33.7u
-XR2n17   r2n16  r2n17  vss  rhigh w=1u l=33.7u
-XR2n18   r2n17  r2n18  vss  rhigh w=1u l=33.7u
-XR2n19   r2n18  r2n19  vss  rhigh w=1u l=33.7u
-XR2n20   r2n19  sum_n  vss  rhigh w=1u l=33.7u
+XR2p     out_p  sum_p  vss  rhigh w=1u l=674u
+XR2n     out_n  sum_n  vss  rhigh w=1u l=674u
 
 * ------------------------------------------------------------------------------
 * Input chopper
@@ -121,23 +83,10 @@ XCcn     out_n   zero_n  cap_cmim w=36.4u l=36.4u
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 
-* 2 MOhm sense resistors, 100 fF across each for a fast loop
-XRcp1    out_p  cmp1   vss  rhigh w=0.5u l=77.2u
-XRcp2    cmp1   cmp2   vss  rhigh w=0.5u l=77.2u
-XRcp3    cmp2   cmp3   vss  rhigh w=0.5u l=77.2u
-XRcp4    cmp3   cmp4   vss  rhigh w=0.5u l=77.2u
-XRcp5    cmp4   cmp5   vss  rhigh w=0.5u l=77.2u
-XRcp6    cmp5   cmp6   vss  rhigh w=0.5u l=77.2u
-XRcp7    cmp6   cmp7   vss  rhigh w=0.5u l=77.2u
-XRcp8    cmp7   cm     vss  rhigh w=0.5u l=77.2u
-XRcn1    out_n  cmn1   vss  rhigh w=0.5u l=77.2u
-XRcn2    cmn1   cmn2   vss  rhigh w=0.5u l=77.2u
-XRcn3    cmn2   cmn3   vss  rhigh w=0.5u l=77.2u
-XRcn4    cmn3   cmn4   vss  rhigh w=0.5u l=77.2u
-XRcn5    cmn4   cmn5   vss  rhigh w=0.5u l=77.2u
-XRcn6    cmn5   cmn6   vss  rhigh w=0.5u l=77.2u
-XRcn7    cmn6   cmn7   vss  rhigh w=0.5u l=77.2u
-XRcn8    cmn7   cm     vss  rhigh w=0.5u l=77.2u
+* 2 MOhm sense resistors of eight 250 kOhm units, 100 fF across each for a
+* fast loop
+XRcp     out_p  cm     vss  rhigh w=0.5u l=617.6u
+XRcn     out_n  cm     vss  rhigh w=0.5u l=617.6u
 XCsp     out_p  cm     cap_cmim w=8.1u l=8.1u
 XCsn     out_n  cm     cap_cmim w=8.1u l=8.1u
 

@@ -295,16 +295,31 @@ def test_garbled_rawfile_fails():
 # Channel window script
 # ------------------------------------------------------------------------------
 
-def write_channel(folder, settle_low_at, offset_v, ripple_v):
+from measure import transient_cost  # noqa: E402
+
+RUSAGE = """No. of Data Rows : 61234
+
+Transient analysis time = {cpu}
+
+Transient timepoints = {points}
+
+Note: Simulation executed from .control section
+"""
+
+
+def write_channel(folder, settle_low_at, offset_v, ripple_v, fast_low_at=None):
     time = np.linspace(0, 2.5e-3, 25001)
     output = offset_v + ripple_v * np.cos(2 * math.pi * 1e4 * time)
     supply = 3.5e-3 + 0.5e-3 + 0 * time
     plate = 0.5e-3 + 0 * time
     settle = np.where(time < settle_low_at, 1.2, 0.0)
+    fast_low_at = settle_low_at + 0.4e-3 if fast_low_at is None else fast_low_at
+    fast = np.where((time >= settle_low_at) & (time < fast_low_at), 1.2, 0.0)
     vddl = 1.2 + 0 * time
     small = 0.1 * np.sin(2 * math.pi * 1e4 * time)
-    rows = np.column_stack([time, output, supply, plate, settle, vddl, small, small, small])
+    rows = np.column_stack([time, output, supply, plate, settle, fast, vddl, small, small, small])
     np.savetxt(folder / "channel.txt", rows)
+    (folder / "run.log").write_text(RUSAGE.format(cpu=412.5, points=61234))
 
 
 def run_channel(folder, start="1.6e-3"):
@@ -328,10 +343,45 @@ def test_channel_known_answer(tmp_path, offset_v):
     assert values["supply_ma"] == pytest.approx(3.5, abs=0.01)
 
 
+def test_channel_notes_the_transient_cost(tmp_path):
+    write_channel(tmp_path, 0.4e-3, 0.0, 0.0)
+    result = run_channel(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "took 412 s of CPU and 61234 time points" in result.stdout
+
+
+def test_channel_fails_without_its_log(tmp_path):
+    write_channel(tmp_path, 0.4e-3, 0.0, 0.0)
+    (tmp_path / "run.log").unlink()
+    result = run_channel(tmp_path)
+    assert result.returncode != 0
+    assert "offset_ut" not in result.stdout
+
+
+def test_transient_cost_known_answer():
+    assert transient_cost(RUSAGE.format(cpu=95.25, points=2100)) == (95.25, 2100)
+
+
+@pytest.mark.parametrize("text", ["Note: Simulation executed from .control section\n",
+                                  RUSAGE.format(cpu=1.0, points=10) * 2,
+                                  RUSAGE.format(cpu="n/a", points=10)])
+def test_transient_cost_refuses_a_missing_or_garbled_log(text):
+    with pytest.raises(MeasureError):
+        transient_cost(text)
+
+
 def test_channel_fails_with_settle_in_window(tmp_path):
     write_channel(tmp_path, 2.0e-3, 0.0, 0.0)
     result = run_channel(tmp_path)
     assert result.returncode != 0
+    assert "offset_ut" not in result.stdout
+
+
+def test_channel_fails_with_fast_in_window(tmp_path):
+    write_channel(tmp_path, 0.4e-3, 0.0, 0.0, fast_low_at=1.7e-3)
+    result = run_channel(tmp_path)
+    assert result.returncode != 0
+    assert "fast is high" in result.stderr + result.stdout
     assert "offset_ut" not in result.stdout
 
 

@@ -2,25 +2,28 @@
 * sequencer.spice    sequencer logic in Icarus, driving the phase buffers
 * ==============================================================================
 
-* clock of 2.56 MHz and rst_n released 20 us after the supplies start
+* clock of 2.56 MHz and reset made inside Icarus, released 20 us after the start
 .subckt spinning_phases vddl vss sense1 sense2 bias demod ripple1 ripple2 settle fast
 
-* An analog clock, because a digital oscillator let Icarus run ahead of time
-* steps that ngspice later rejected ("time reversal" in the d_cosim shim).
-Vclk   clk   vss  pulse(0 {vddl} 100n 2n 2n 193.3125n 390.625n)
-
-Vrst   rst_n vss  pwl(0 0 20u 0 20.002u {vddl})
-* one threshold, because an unknown band makes Icarus see two rising edges
-Aedge  [clk rst_n] [clk_d rst_n_d] edge
-.model edge adc_bridge(in_low={vddl/2} in_high={vddl/2})
-
-Aseq   [clk_d rst_n_d] [sense1_d sense2_d bias_d demod_d ripple1_d ripple2_d settle_d fast_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* The delay must be longer than the transient's largest step (1 us in the
+* channel benches). A shorter one makes d_cosim cut the step at an output, and
+* when ngspice then rejects the shortened step Icarus has already run past it
+* ("time reversal" in the shim). The wrapper module sequencer_clock runs its
+* clock and reset ahead by this delay (its DELAY), so the two must agree.
+Aseq   null [sense1_d sense2_d bias_d demod_d ripple1_d ripple2_d settle_d fast_d ahead_d]
++      sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_clock.vvp"]
++      delay=1.25u
 
 Alevel [sense1_d sense2_d bias_d demod_d ripple1_d ripple2_d settle_d fast_d]
 +      [q_sense1 q_sense2 q_bias q_demod q_ripple1 q_ripple2 q_settle q_fast] level
 * 5 ns edges, because 1 ns ones stalled the solver at a bias phase edge
 .model level dac_bridge(out_low=0 out_high={vddl} t_rise=5n t_fall=5n)
+
+* ahead leads every phase change by 1 ns. Its bridge sets the breakpoint that
+* makes ngspice meet each phase edge with a short step.
+Aahead [ahead_d] [ahead] level
+Rahead ahead vss 1meg
 
 Xdrive vddl vss q_sense1 q_sense2 q_bias q_demod q_ripple1 q_ripple2 q_settle q_fast
 +      sense1 sense2 bias demod ripple1 ripple2 settle fast phase_drivers

@@ -9,14 +9,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, fail, read_table, window_figures
+from measure import MeasureError, fail, read_table, transient_cost, window_figures
 
 SENSITIVITY_V_PER_T = 200.0
 SPIN_HZ = 1e4
 PERIODS = 8
 
 # columns written by the channel deck, after time
-COLUMNS = ["output", "supply", "plate", "settle", "vddl", "voh", "ccia", "inverting"]
+COLUMNS = ["output", "supply", "plate", "settle", "fast", "vddl", "voh", "ccia", "inverting"]
 
 
 def main():
@@ -30,15 +30,22 @@ def main():
         data = {name: table[:, index + 1] for index, name in enumerate(COLUMNS)}
         stop = start + PERIODS / SPIN_HZ
         window = (time >= start) & (time <= stop)
-        if np.any(data["settle"][window] > data["vddl"][window] / 2):
-            raise MeasureError("settle is still high inside the window")
+        for phase in ["settle", "fast"]:
+            if np.any(data[phase][window] > data["vddl"][window] / 2):
+                raise MeasureError(f"{phase} is high inside the window")
         offset, ripple = window_figures(time, data["output"], start, PERIODS, SPIN_HZ)
         supply, _ = window_figures(time, data["supply"] - data["plate"], start, PERIODS, SPIN_HZ)
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: missing")
+        cpu, points = transient_cost(log.read_text())
     except MeasureError as error:
         fail(str(error))
     print(f"offset_ut = {offset / SENSITIVITY_V_PER_T * 1e6:.2f}")
     print(f"ripple_ut = {ripple / SENSITIVITY_V_PER_T * 1e6:.2f}")
     print(f"supply_ma = {supply * 1e3:.4f}")
+    print(f"note: transient of {time[-1] * 1e3:.3f} ms took {cpu:.0f} s of CPU and {points} "
+          "time points")
     released = time >= time[np.argmax(data["settle"] < data["vddl"] / 2)]
     for name in ["voh", "ccia", "inverting"]:
         peak = float(np.max(np.abs(data[name][released])))

@@ -442,6 +442,23 @@ def solution_method(output):
     return started[-1] + ", ending in Newton at the circuit's gmin"
 
 
+# printed by `rusage trantime tranpoints` after a transient
+TRANSIENT_COST = {"cpu_s": r"Transient analysis time = ([0-9.eE+-]+)",
+                  "points": r"Transient timepoints = ([0-9]+)"}
+
+
+def transient_cost(output):
+    """CPU seconds and time points of the one transient in an ngspice log."""
+    figures = {}
+    for name, pattern in TRANSIENT_COST.items():
+        found = re.findall(pattern, output)
+        if len(found) != 1:
+            raise MeasureError(f"the log has {len(found)} lines for the transient's {name}, "
+                               "not one")
+        figures[name] = float(found[0])
+    return figures["cpu_s"], int(figures["points"])
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)

@@ -16,6 +16,9 @@ def least_margin(files):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    missing = [name for name in sys.argv[1:] if not (folder / name).is_file()]
+    if missing:
+        fail(f"loop gain files missing in {folder}: {', '.join(missing)}")
     groups = {
         "pm_dm_deg": sorted(folder.glob("loop_dm*.txt")),
         "pm_cm_deg": sorted(folder.glob("loop_cm*.txt")),
