@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 save v(out_p) v(out_n) i(Vdd) i(Vddl) i(Vha) i(Vhb) i(Vhc) i(Vhd) v(settle) v(fast) v(vddl)
 + v(xdut.voh_p) v(xdut.voh_n) v(xdut.amp_p) v(xdut.amp_n) v(xdut.inv_p) v(xdut.inv_n)
-tran 200n 2.5m 0 1u uic
+tran 200n 1.625m 0 1u uic
 rusage trantime tranpoints
 let output = v(out_p) - v(out_n)
 let supply = -i(Vdd) - i(Vddl)

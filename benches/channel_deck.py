@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 from measure import (NOT_A_SOLUTION, MeasureError, read_ascii_raw, read_printed,  # noqa: E402
-                     solution_method)
+                     solution_method, transient_cost)
 
 ROOT = Path.cwd()
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -102,6 +102,7 @@ Vsettle settle_level 0 {{settle}}
 .control
 {{start}}
 tran 10u {SETTLE_END:g} {SETTLE_END - 0.02:g} 5m
+rusage trantime tranpoints
 set filetype=ascii
 write settled.raw
 .endc
@@ -185,7 +186,8 @@ def trim_pins(code):
 
 def prepare(folder):
     osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    # wrdata's default of 8 digits repeats time points 10 ps apart near 1 ms
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12"]
     lines += [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     text = (ROOT / "benches" / "models" / "sequencer.spice").read_text()
@@ -305,15 +307,18 @@ def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1
     for number, (start, supplies, settle, optran) in enumerate(SETTLE_STARTS, 1):
         run = f"{name}_settle" if number == 1 else f"{name}_settle_{number}"
         try:
-            simulate(folder, run, deck_head(folder, f"{name}: settle", code, hall, coil, supplies)
-                     + field_source + SETTLE_RUN.format(settle=settle, start=optran))
+            output = simulate(folder, run, deck_head(folder, f"{name}: settle", code, hall, coil,
+                                                     supplies)
+                              + field_source + SETTLE_RUN.format(settle=settle, start=optran))
             break
         except MeasureError:
             if number == len(SETTLE_STARTS):
                 raise
             failed.append(f"from {start} failed, see {run}.log")
+    cpu, points = transient_cost(output)
     notes_start = f"note: settle run started from {start}" + \
-        "".join(f"; the run {reason}" for reason in failed)
+        "".join(f"; the run {reason}" for reason in failed) + \
+        f"; it took {cpu:.0f} s of CPU and {points} time points"
     names, table = read_ascii_raw(folder / "settled.raw")
     if "time" not in names or table[-1, names.index("time")] < SETTLE_END * (1 - 1e-6):
         raise MeasureError(f"{run} stopped before {SETTLE_END} s")

@@ -24,28 +24,33 @@ UNITS_AT_ZERO = 186
 # ------------------------------------------------------------------------------
 
 # Reset is released at 20 us and the first clock edge after it comes at
-# 20.022 us, so half periods start at 19.631 us plus whole multiples of 50 us. settle falls after 4 periods and fast after 4 more, at
-# half period 16, when the ripple loop has settled in its fast mode.
+# 20.022 us, so half periods start at 19.631 us plus whole multiples of 50 us.
+# settle falls after 4 periods and fast after 4 more, each one clock after a
+# phase edge, when the ripple loop has settled in its fast mode.
+CLOCK = 1 / 2.56e6
 HALF_START = 19.63125e-6
-FAST_END = HALF_START + 16 * PERIOD / 2
+FAST_END = HALF_START + 16 * PERIOD / 2 + CLOCK
 
-# Hall gain at +2 mT over 2 periods from one period after the fast mode, then
-# at -2 mT over the last 2 periods. The Hall path takes over from the coil
-# path with R0 C0 = 80 us, so 0.3 ms after the reversal a 20 % gain mismatch
-# leaves about 0.2 % in the reading.
+# Hall gain with the coil silent, at +2 mT over one period from one period
+# after the fast mode, then at -2 mT. The Hall path follows the reversal with
+# R0 C0, 80 us at tt and up to 96 us at the slow corner, so after 0.6 ms it
+# is within 0.2 %, half a trim step.
 HALL_FIELD_MT = 2.0
-HALL_WINDOW = 2 * PERIOD
+HALL_WINDOW = PERIOD
 REVERSAL_TIME = FAST_END + PERIOD + HALL_WINDOW
-HALL_END = REVERSAL_TIME + 3e-4 + HALL_WINDOW
+HALL_END = REVERSAL_TIME + 6e-4 + HALL_WINDOW
 
 # The step lands a quarter period into a phase, after 2 periods at rest in the
 # slow mode, which periodic_difference takes as the record before the step.
+# Both paths carry the +-5 mT levels, so one period from 0.1 ms after each
+# ramp is flat to within the trim.
 STEP_PERIODS = 2
-STEP_TIME = FAST_END + STEP_PERIODS * PERIOD + PERIOD / 4
+STEP_TIME = HALF_START + 20 * PERIOD / 2 + PERIOD / 4
 PLUS_TIME = STEP_TIME + STEP_PERIODS * PERIOD + 3e-6
 LEVEL_DELAY = 1e-4
-MINUS_TIME = PLUS_TIME + LEVEL_DELAY + 2 * PERIOD
-END_TIME = MINUS_TIME + LEVEL_DELAY + 2 * PERIOD
+LEVEL_WINDOW = PERIOD
+MINUS_TIME = PLUS_TIME + LEVEL_DELAY + LEVEL_WINDOW
+END_TIME = MINUS_TIME + LEVEL_DELAY + LEVEL_WINDOW
 
 TRANSIENT_OPTIONS = ".options method=gear xtrtol=7\n"
 
@@ -86,8 +91,8 @@ wrdata hall_gain.txt output
 """
     cost = transient_cost(simulate(folder, "hall_gain", text))
     table = read_table(folder / "hall_gain.txt", 2)
-    plus, _ = window_figures(table[:, 0], table[:, 1], REVERSAL_TIME - HALL_WINDOW, 2, SPIN_HZ)
-    minus, _ = window_figures(table[:, 0], table[:, 1], HALL_END - HALL_WINDOW, 2, SPIN_HZ)
+    plus, _ = window_figures(table[:, 0], table[:, 1], REVERSAL_TIME - HALL_WINDOW, 1, SPIN_HZ)
+    minus, _ = window_figures(table[:, 0], table[:, 1], HALL_END - HALL_WINDOW, 1, SPIN_HZ)
     return (plus - minus) / (2 * HALL_FIELD_MT), cost
 
 
@@ -131,8 +136,8 @@ wrdata step.txt output voh
         raise MeasureError("the 1 mT step moved the output the wrong way")
     settle = settling_time(relative, response, 0.0, settled, 0.1 * settled)
 
-    plus, _ = window_figures(time, output, PLUS_TIME + LEVEL_DELAY, 2, SPIN_HZ)
-    minus, _ = window_figures(time, output, MINUS_TIME + LEVEL_DELAY, 2, SPIN_HZ)
+    plus, _ = window_figures(time, output, PLUS_TIME + LEVEL_DELAY, 1, SPIN_HZ)
+    minus, _ = window_figures(time, output, MINUS_TIME + LEVEL_DELAY, 1, SPIN_HZ)
     gain = (plus - minus) / 10e-3
     peak_voh = float(np.max(np.abs(voh[time > FAST_END])))
     return settle, gain, settled, peak_voh, cost

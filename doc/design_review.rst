@@ -174,9 +174,10 @@ was found properly, as its row says.
        24.7 mV at tt and slow, 105 C, and was replaced by a cell without that
        leakage (note "ccia DC path with settle low"), under 0.2 mV in the
        scratch runs of the held benches.
-     - the held benches (bandwidth, noise, coil gain of the step bench) at
-       every corner and at -40 C and 105 C, which print the three figures and
-       fail beyond them.
+     - the held benches (bandwidth and noise) at every corner and at -40 C
+       and 105 C, which print the three figures and fail beyond them. The
+       step bench takes its coil gain with settle high, since the coil path
+       does not see the ccia's DC state.
    * - The held benches reached their operating point through a 50 us
        pseudo-transient, against DC time constants of up to a second, and
        refused to run.
@@ -195,11 +196,14 @@ was found properly, as its row says.
        edge was a breakpoint and 2.5 ms of the channel took more than 70
        minutes.
      - high
-     - The clock and reset are made inside Icarus by a bench wrapper, resistor
-       strings become one kit device each, and each long run keeps within 15
-       minutes of CPU.
-     - the CPU time and time points of each long run in the README. Not built
-       yet, on the pending list.
+     - The clock and reset are made inside Icarus by the bench wrapper
+       sequencer_clock, with a d_cosim delay longer than the largest step
+       and a breakpoint 1 ns ahead of each phase edge, and the resistor
+       strings are one kit device each. 520 us of the channel took 8,969
+       time points and 283 s at tt, against 46,724 points and 983 s with
+       the analog clock.
+     - the CPU time and time points of each long run, printed by the channel
+       and step benches and recorded in the README.
    * - The pending list gave signoff's limit of 30 minutes a run as the
        reason that whole-channel rows were not measured, but a bench can raise
        that limit.
@@ -232,10 +236,9 @@ was found properly, as its row says.
        runs and three step benches need 38 to 57 minutes on 8 cores.
      - high
      - A fast mode of the ripple loop for the 4 periods after settle, so that
-       the channel run ends near 1.6 ms. The CPU cap is set from one whole run
+       the channel run ends at 1.625 ms. The CPU cap is set from one whole run
        at the slow corner.
-     - stab_integrator in both modes, the CPU records in the README. Not built
-       yet, on the pending list.
+     - stab_integrator in both modes, the CPU records in the README.
    * - The model bench's transistor step from a supply ramp never leaves
        settle, so the Hall share of the response after 2 us is missing from
        the comparison.

@@ -113,8 +113,10 @@ Build the views and run the whole channel spinning at typical:
 
     make channel
 
-At present this run stops at signoff's limit of 30 minutes, before the end of
-its 2.5 ms (section 5).
+The run takes about 18 minutes of CPU. After reset is released the sequencer
+holds settle for 4 spinning periods and the fast mode of the ripple loop for 4
+more, so the output is valid 0.8 ms after reset, and the offset window runs
+from 0.82 ms to 1.62 ms.
 
 Run the measurement tests and the sign-off of every configuration:
 
@@ -128,12 +130,31 @@ not built yet, each with its reason. CI prints it after the sign-off.
 The transient benches start from a supply ramp with `uic`, with the
 sequencer in reset until 20 us, because the operating point of the whole
 channel with its phases at their power-up levels is not found by ngspice.
-The sequencer runs in Icarus through d_cosim, clocked by a digital oscillator
-so that the analog solver meets the clock events without resolving clock
-edges of its own. In reset the sequencer holds the ripple loop closed in
-phase 1, because a blanked integrator has no DC path.
+In reset the sequencer holds the ripple loop closed in phase 1, because a
+blanked integrator has no DC path.
 
-The held benches (bandwidth, noise, and the coil gain of the step bench) hold
+The sequencer runs in Icarus through d_cosim. Its clock and reset are made
+inside Icarus by the bench wrapper `benches/models/sequencer_clock.sv` around
+the unchanged `rtl/sequencer.sv`, so the d_cosim instance has outputs only and
+ngspice meets only the phase edges. The d_cosim delay (1.25 us) is longer than
+the largest time step (1 us), so d_cosim never shortens a step and Icarus is
+never ahead of a step that ngspice rejects ("time reversal" in the shim, which
+voids a run); the wrapper runs its clock and reset early by that delay. Its
+output `ahead` leads every phase change by 1 ns and sets a breakpoint there,
+because edges met after a long step stalled the solver (notes "sequencer: time
+reversal in d_cosim with the clock inside Icarus" and "sequencer: phase edges
+met after a long step").
+
+The step bench takes the coil path's gain from .ac at the operating point with
+settle high, where every node has a DC path, after a 2 ms settle run from the
+supply ramp. The coil path does not see the ccia's DC state. The Hall path's
+gain comes from a spinning transient with the coil silent, at +2 mT over one
+period after the fast mode and at -2 mT over one period 0.6 ms after the
+reversal. The trim code then makes the Hall gain equal to the coil gain, and a
+second transient at that code applies the 1 mT step a quarter period into a
+phase, then +5 mT and -5 mT.
+
+The held benches (bandwidth and noise) hold
 the switches in phase 1 and the ripple loop closed in phase 1 for the same
 reason. With settle low the ccia's virtual grounds and the servo integrator's
 input have no DC path but their pseudo-resistors, so their DC level is set by

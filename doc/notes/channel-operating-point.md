@@ -9,7 +9,7 @@ Those points were not operating points. With its first three arguments at 0, ngs
 ## Fix
 benches/channel_deck.py finds the held operating point in two runs. The first takes the short pseudo-transient with settle high, releases settle after 1 ms and runs on to 0.3 s with a 5 ms maximum step. The second seeds every node of that end state with .nodeset (not the coil model's inductor node, which makes it singular) and finds the operating point with settle low, with gmin at 1e-15 (first by Newton with itl1 at 10000; the ways now used follow below).
 
-Even from that seed, Newton failed at tt, -40 C while the coil servo's integrator input hung on its 40 GOhm element alone. With settle high it converged in 8 s, and so it did with settle low once the servo alone was kept in its fast settle (scratch decks). The second run therefore gives each of the three pseudo-resistor nodes 100 MOhm to the other end of its element in series with 1e12 H, a DC-only path. The servo bench's corner moved from 16.471 Hz to 16.466 Hz with such a hold in place, so the small-signal figures are those of the bare circuit. The DC state is judged at the end of the settle run, and the bench prints the hold currents at the operating point, which show how far the two states differ (38 to 40 fA on the ccia nodes and a few fA on the servo at tt and slow, -40 C, that is under 1 mV across the pseudo-resistors). A run whose operating point is not a Newton solution fails (first any log with a pseudo-transient, gmin stepping or source stepping; now the pseudo-transient, as below), and so does a run whose settled ccia virtual grounds sit more than 30 mV from their outputs, whose inverting stage is split by more than 0.5 V, or whose servo integrator input sits more than 30 mV from its tap. bandwidth, noise and the step bench's coil gain use it.
+Even from that seed, Newton failed at tt, -40 C while the coil servo's integrator input hung on its 40 GOhm element alone. With settle high it converged in 8 s, and so it did with settle low once the servo alone was kept in its fast settle (scratch decks). The second run therefore gives each of the three pseudo-resistor nodes 100 MOhm to the other end of its element in series with 1e12 H, a DC-only path. The servo bench's corner moved from 16.471 Hz to 16.466 Hz with such a hold in place, so the small-signal figures are those of the bare circuit. The DC state is judged at the end of the settle run, and the bench prints the hold currents at the operating point, which show how far the two states differ (38 to 40 fA on the ccia nodes and a few fA on the servo at tt and slow, -40 C, that is under 1 mV across the pseudo-resistors). A run whose operating point is not a Newton solution fails (first any log with a pseudo-transient, gmin stepping or source stepping; now the pseudo-transient, as below), and so does a run whose settled ccia virtual grounds sit more than 30 mV from their outputs, whose inverting stage is split by more than 0.5 V, or whose servo integrator input sits more than 30 mV from its tap. bandwidth and noise use it. The step bench's coil gain first used it too, and now takes the operating point with settle high after a 2 ms settle run, because the coil path does not see the ccia's DC state and the held settle run took up to 19 minutes.
 
 At fast, -40 C the settle run did not start. Its short pseudo-transient with settle high stopped with "timestep too small" at the Hall plate model, and ngspice's Newton, gmin and source stepping failed there too. It now retries with 2 ns steps in place of 10 ns, which goes through.
 
