@@ -159,10 +159,11 @@ print {" ".join(SHIFT_NODES)} > held_nodes.txt
 # converge, nor did ngspice's stepping.
 RESET_END = 2e-3
 RESET_SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
-Vsettle settle_level 0 pwl(0 0 10u {{vddl}})
+Vsettle settle_level 0 {{settle}}
 {SETTLE_OPTIONS}
 .control
-tran 1u {RESET_END:g} {RESET_END - 1e-4:g} 10u
+{{start}}
+tran 10u {RESET_END:g} {RESET_END - 1e-4:g} 10u
 set filetype=ascii
 write settled.raw
 .endc
@@ -278,8 +279,19 @@ def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="
     """The channel held with settle high: a short settle run from a supply
     ramp, the operating point from its end state, then the analysis lines."""
     field_source = f"Vfield field 0 {field}\n"
-    simulate(folder, f"{name}_settle", deck_head(folder, f"{name}: settle high", code, hall,
-                                                 coil, RAMP) + field_source + RESET_SETTLE_RUN)
+    failed = []
+    for number, (start, supplies, _, optran) in enumerate(SETTLE_STARTS, 1):
+        run = f"{name}_settle" if number == 1 else f"{name}_settle_{number}"
+        settle = "pwl(0 0 10u {vddl})" if supplies == RAMP else "{vddl}"
+        try:
+            simulate(folder, run, deck_head(folder, f"{name}: settle high", code, hall, coil,
+                                            supplies)
+                     + field_source + RESET_SETTLE_RUN.format(settle=settle, start=optran))
+            break
+        except MeasureError:
+            if number == len(SETTLE_STARTS):
+                raise
+            failed.append(f"from {start} failed, see {run}.log")
     names, table = read_ascii_raw(folder / "settled.raw")
     if "time" not in names or table[-1, names.index("time")] < RESET_END * (1 - 1e-6):
         raise MeasureError(f"{name}_settle stopped before {RESET_END} s")
@@ -287,7 +299,9 @@ def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="
     output = simulate(folder, name, deck_head(folder, f"{name}: settle high", code, hall, coil,
                                               STEADY) + field_source + RESET_RUN.format(
                                                   analysis=analysis))
-    return [f"note: operating point with settle high, reached by {solution_method(output)}"]
+    return [f"note: settle-high run started from {start}" +
+            "".join(f"; the run {reason}" for reason in failed),
+            f"note: operating point with settle high, reached by {solution_method(output)}"]
 
 
 def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1,

@@ -110,9 +110,10 @@ These cases were found by reading, and the design answers each as listed.
      - medium
      - Rc 1 MOhm and Cint 16 pF (f0 1 kHz), so the loop needs about 1.4 V of
        integrator output.
-     - the channel bench leaving reset at 5 mT (make ripple-field), to be
-       held to the ripple limit. It is not run yet and stands on the pending
-       list.
+     - the channel bench leaving reset at 5 mT (make ripple-field), held to
+       the ripple limit. Run once at tt it gave 189.85 uT, because the fast
+       mode ends at the peak of the integrator's triangle. Missed, on the
+       pending list.
    * - A floating two-terminal coil has no DC path, and leakage walks the
        coil_gm gates to a rail.
      - medium

@@ -32,13 +32,14 @@ and the coil are bench models in `benches/models/`, outside the IP.
 
 ## 2 Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of
-commit 6ae1961, whose circuits and benches are these, on the schematic
-netlists, since no layout is drawn yet (its spec/values.csv and the command
-logs of each run). The bandwidth, noise, servo and stab_ccia figures were the
-same in `signoff sim signoff/coilsense.toml BENCH --schematic` of each bench.
+All figures are from the schematic netlists, since no layout is drawn yet.
 Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
-that are not measured yet are on the pending list.
+that are not met or not measured yet are on the pending list. The block
+benches below come from the sign-off run of `.ci/run` on a clean clone of
+commit 6ae1961 (its spec/values.csv), except stab_inverting and
+stab_integrator, whose cells have changed since and which come from
+`signoff sim signoff/coilsense.toml BENCH --corner CORNER` of this commit.
+The other block benches contain none of the changed cells.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -49,10 +50,10 @@ that are not measured yet are on the pending list.
 | servo_corner (105 C) | at most 50 Hz | 16.63 Hz | 11.57 Hz | 26.21 Hz | servo |
 | ccia_phase_margin | at least 45 deg | 61.76 | 61.52 | 61.4 | stab_ccia |
 | ccia_cm_phase_margin | at least 45 deg | 55.75 | 57.9 | 53.37 | stab_ccia |
-| inverting_phase_margin | at least 45 deg | 83.84 | 83.8 | 84.13 | stab_inverting |
-| inverting_cm_phase_margin | at least 45 deg | 84 | 85.1 | 82.1 | stab_inverting |
-| integrator_phase_margin | at least 45 deg | 89.81 | 89.83 | 89.79 | stab_integrator |
-| integrator_cm_phase_margin | at least 45 deg | 112 | 113 | 111 | stab_integrator |
+| inverting_phase_margin | at least 45 deg | 88.2 | 88.2 | 88.24 | stab_inverting |
+| inverting_cm_phase_margin | at least 45 deg | 80.48 | 81.68 | 78.75 | stab_inverting |
+| integrator_phase_margin (both modes) | at least 45 deg | 89.64 | 89.68 | 89.59 | stab_integrator |
+| integrator_cm_phase_margin (both modes) | at least 45 deg | 112.51 | 113.35 | 111.84 | stab_integrator |
 | combiner_phase_margin | at least 45 deg | 88.97 | 90.02 | 87.49 | stab_combiner |
 | combiner_cm_phase_margin | at least 45 deg | 67.53 | 70.29 | 64.13 | stab_combiner |
 | servo_phase_margin | at least 45 deg | 64.23 | 60.28 | 66.71 | stab_servo |
@@ -63,8 +64,44 @@ runs found the operating point by Newton. The servo and combiner margins are tak
 about the end of a 1 ms pseudo-transient, not a DC solution (pending rows
 stab_servo_operating_point and stab_combiner_operating_point).
 
-The held benches give these figures at each temperature end, in the same
-sign-off run.
+The whole-channel rows come from runs of this commit's channel and step decks,
+each copied with its corner's header into a folder of its own and run by
+ngspice alone (the channel at tt and slow with its transient extended to
+1.72 ms, which changes nothing before 1.625 ms). The step bench at tt ran
+under `signoff sim signoff/coilsense.toml step --corner tt` up to its trim
+code, and its step transient by the bench's own function. The sign-off run of
+CI repeats them all.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| supply_current (tt) | at most 5.5 mA | 2.10 mA | 1.58 mA | 2.93 mA | channel |
+| offset | -150 to 150 uT | -2.05 uT | -1.48 uT | -2.45 uT | channel |
+| ripple | at most 100 uT | 1.09 uT | 0.72 uT | 1.52 uT | channel |
+| gain_typical (tt) and gain | 190 to 210 V/T at tt, 140 to 260 V/T | 194.79 V/T | no value | no value | step |
+| step_settle | at most 1 us | 0.136 us | no value | no value | step |
+
+On the five mismatch samples at tt the offset was 2.09, -17.84, -28.71 and
+-39.16 uT and the ripple 12.75, 12.34, 6.77 and 6.56 uT (samples 1, 2, 3 and
+5). Sample 4 and the step transients at slow and fast stopped with "timestep
+too small" in the hall_bias bandgap (note "channel: transients stopped at a
+phase edge in the hall_bias bandgap"), so those values are missing and stand
+on the pending list. The trim codes were 70 at tt, 46 at slow and 103 at fast,
+with coil path gains of 197.14, 165.52 and 236.33 V/T and Hall path gains at
+code 64 of 192.51, 178.15 and 204.69 V/T. After settle the 1 mT step settled
+at 195.0 mV at tt, and V_OH reached at most 0.255 V differential over the
++5 mT and -5 mT levels.
+
+Leaving reset with 5 mT present (`make ripple-field`, tt) gave 189.85 uT of
+ripple in the window, against the specification's 100 uT, and 2.10 mA of
+supply current. The ripple fell to 52.5 uT in the last period of the fast
+mode, jumped to 415 uT when it ended and decayed to 85.2 uT by the last period
+of the window (note "ripple_loop: ripple after the fast mode with a field
+present"). The offset figure of that run is the field itself at code 64.
+
+The held benches give these figures at each temperature end, in the
+sign-off run of commit 6ae1961. `signoff sim` of the bandwidth bench at tt on
+this commit gave the same 7.62 and 7.48 MHz, and the noise bench was not run
+again before CI.
 
 | Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +146,8 @@ kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool and must be
 installed. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
-Build the views and run the whole channel spinning at typical:
+Build the views and run the whole channel spinning at typical, with its five
+mismatch samples alongside:
 
     make channel
 
@@ -138,8 +176,8 @@ inside Icarus by the bench wrapper `benches/models/sequencer_clock.sv` around
 the unchanged `rtl/sequencer.sv`, so the d_cosim instance has outputs only and
 ngspice meets only the phase edges. The d_cosim delay (1.25 us) is longer than
 the largest time step (1 us), so d_cosim never shortens a step and Icarus is
-never ahead of a step that ngspice rejects ("time reversal" in the shim, which
-voids a run); the wrapper runs its clock and reset early by that delay. Its
+never ahead of a step that ngspice rejects. Such a "time reversal" in the shim
+would void a run. The wrapper runs its clock and reset early by that delay. Its
 output `ahead` leads every phase change by 1 ns and sets a breakpoint there,
 because edges met after a long step stalled the solver (notes "sequencer: time
 reversal in d_cosim with the clock inside Icarus" and "sequencer: phase edges
@@ -183,27 +221,34 @@ currents as notes.
 
 ## 5 CPU time
 
-The long transients were timed on one core of this machine at tt.
+The long transients were timed by ngspice's own count (`rusage`), in the runs
+of section 2, with six to nine runs sharing the 8 cores. Each channel and step
+bench prints the CPU time and time points of its transients as notes.
 
-| Run | Simulated | CPU | Notes |
-|---|---|---|---|
-| channel, clock as analog pulse, before `xtrtol` | 100 us | 228 s | about 100 time points per microsecond |
-| channel, digital clock with `xtrtol=7` | 200 us | 143 s | stopped later by d_cosim "time reversal" errors |
-| channel as committed (analog clock, `xtrtol=7`) | 2.5 ms | more than 30 min | stopped by signoff at its 30-minute limit |
-| the same tt deck in ngspice without a time limit | 2.5 ms | more than 70 min | ran without error but was not waited for to the end |
-| step, Hall-gain transient and step transient | 2.3 ms and 2.9 ms | not run to the end | stopped by signoff at its 30-minute limit |
+| Run | Corner | Simulated | CPU | Time points |
+|---|---|---|---|---|
+| channel | tt | 1.72 ms | 1,094 s | 37,248 |
+| channel | slow | 1.72 ms | 1,091 s | 37,583 |
+| channel | fast | 1.625 ms | 928 s | 33,644 |
+| channel, mismatch samples 1, 2, 3, 5 | tt | 1.625 ms | 976 to 1,008 s | 34,996 to 35,584 |
+| step, Hall-gain transient | tt | 1.72 ms | 936 s | 37,420 |
+| step, step transient | tt | 1.65 ms | 785 s | 35,875 |
+| channel with the analog clock (before) | tt | 520 us | 983 s | 46,724 |
+| channel with the clock in Icarus | tt | 520 us | 283 s | 8,969 |
 
-Slow and fast corners of the long transients have not been timed. The
-channel runs in sign-off stop at signoff's limit of 30 minutes a run, so the
-whole-channel rows are on the pending list.
+The slow corner's whole channel run sets the cap. It took 18 minutes of CPU,
+within signoff's default of 30 minutes a run, but over the budget of 15
+minutes (pending row long_run_cpu). The step bench runs two such transients
+after its coil gain and sets its limit to 60 minutes. About 1,600 of the 1,900
+accepted time points of each spinning period are steps under 1 ns at the four
+clusters of phase edges, where the kit buffers and the level shifters switch.
 
-The held benches were timed in the `signoff sim` runs of section 2, twelve
-runs at once on 8 cores, by the times at which their files were written. The
-settle run from the supply ramp took 4 minutes at slow, 105 C, 6 minutes at
-tt, 105 C, 12 minutes at slow, -40 C and 18 to 19 minutes at tt and fast,
--40 C; at fast, 105 C the ramp start failed and the pseudo-transient start
-ended after 12 minutes in all. Where Newton found the operating point the
-operating-point deck took under 10 seconds. At tt and slow, 105 C the two
-refused ways and the gshunt way took 11 to 13 minutes together, and the noise
-analysis after them 2.5 to 4 minutes. The longest run, tt, 105 C, took 23
-minutes, and the benches set signoff's limit to 45 minutes a run.
+The held benches were timed in the sign-off run of commit 6ae1961 by the times
+at which their files were written, twelve runs at once on 8 cores. The settle
+run from the supply ramp took 4 minutes at slow, 105 C, 6 minutes at tt,
+105 C, 12 minutes at slow, -40 C and 18 to 19 minutes at tt and fast, -40 C.
+At fast, 105 C the ramp start failed and the pseudo-transient start ended
+after 12 minutes in all. In `signoff sim` of the bandwidth bench at tt on this
+commit the settle run took 641 s of CPU and 3,415 time points at -40 C and
+209 s and 1,749 points at 105 C, where the operating point came by dynamic
+gmin stepping. The benches set signoff's limit to 45 minutes a run.
