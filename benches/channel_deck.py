@@ -275,32 +275,41 @@ def operating_point_shift(names, settled, op):
     return shift
 
 
-def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="dc 0 ac 1"):
-    """The channel held with settle high: a short settle run from a supply
-    ramp, the operating point from its end state, then the analysis lines."""
-    field_source = f"Vfield field 0 {field}\n"
+def settle_from_starts(folder, name, deck):
+    """Run deck(supplies, settle, optran) from each of SETTLE_STARTS in turn
+    until one goes through. Returns how it started, with the starts that
+    failed, and its log."""
     failed = []
-    for number, (start, supplies, _, optran) in enumerate(SETTLE_STARTS, 1):
+    for number, (start, supplies, settle, optran) in enumerate(SETTLE_STARTS, 1):
         run = f"{name}_settle" if number == 1 else f"{name}_settle_{number}"
-        settle = "pwl(0 0 10u {vddl})" if supplies == RAMP else "{vddl}"
         try:
-            simulate(folder, run, deck_head(folder, f"{name}: settle high", code, hall, coil,
-                                            supplies)
-                     + field_source + RESET_SETTLE_RUN.format(settle=settle, start=optran))
-            break
+            output = simulate(folder, run, deck(supplies, settle, optran))
+            return start + "".join(f"; the run {reason}" for reason in failed), output
         except MeasureError:
             if number == len(SETTLE_STARTS):
                 raise
             failed.append(f"from {start} failed, see {run}.log")
+
+
+def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="dc 0 ac 1"):
+    """The channel held with settle high: a short settle run from a supply
+    ramp, the operating point from its end state, then the analysis lines."""
+    field_source = f"Vfield field 0 {field}\n"
+
+    def deck(supplies, _, optran):
+        level = "pwl(0 0 10u {vddl})" if supplies == RAMP else "{vddl}"
+        return (deck_head(folder, f"{name}: settle high", code, hall, coil, supplies)
+                + field_source + RESET_SETTLE_RUN.format(settle=level, start=optran))
+
+    start, _ = settle_from_starts(folder, name, deck)
     names, table = read_ascii_raw(folder / "settled.raw")
     if "time" not in names or table[-1, names.index("time")] < RESET_END * (1 - 1e-6):
-        raise MeasureError(f"{name}_settle stopped before {RESET_END} s")
+        raise MeasureError(f"{name}: the settle-high run stopped before {RESET_END} s")
     (folder / "nodeset.spice").write_text("\n".join(nodeset_lines(names, table[-1])) + "\n")
     output = simulate(folder, name, deck_head(folder, f"{name}: settle high", code, hall, coil,
                                               STEADY) + field_source + RESET_RUN.format(
                                                   analysis=analysis))
-    return [f"note: settle-high run started from {start}" +
-            "".join(f"; the run {reason}" for reason in failed),
+    return [f"note: settle-high run started from {start}",
             f"note: operating point with settle high, reached by {solution_method(output)}"]
 
 
@@ -317,25 +326,18 @@ def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1
     state.
     """
     field_source = f"Vfield field 0 {field}\n{extra}\n"
-    failed = []
-    for number, (start, supplies, settle, optran) in enumerate(SETTLE_STARTS, 1):
-        run = f"{name}_settle" if number == 1 else f"{name}_settle_{number}"
-        try:
-            output = simulate(folder, run, deck_head(folder, f"{name}: settle", code, hall, coil,
-                                                     supplies)
-                              + field_source + SETTLE_RUN.format(settle=settle, start=optran))
-            break
-        except MeasureError:
-            if number == len(SETTLE_STARTS):
-                raise
-            failed.append(f"from {start} failed, see {run}.log")
+
+    def deck(supplies, settle, optran):
+        return (deck_head(folder, f"{name}: settle", code, hall, coil, supplies)
+                + field_source + SETTLE_RUN.format(settle=settle, start=optran))
+
+    start, output = settle_from_starts(folder, name, deck)
     cpu, points = transient_cost(output)
-    notes_start = f"note: settle run started from {start}" + \
-        "".join(f"; the run {reason}" for reason in failed) + \
-        f"; it took {cpu:.0f} s of CPU and {points} time points"
+    notes_start = f"note: settle run started from {start}; it took {cpu:.0f} s of CPU and " \
+        f"{points} time points"
     names, table = read_ascii_raw(folder / "settled.raw")
     if "time" not in names or table[-1, names.index("time")] < SETTLE_END * (1 - 1e-6):
-        raise MeasureError(f"{run} stopped before {SETTLE_END} s")
+        raise MeasureError(f"{name}: the settle run stopped before {SETTLE_END} s")
     (folder / "nodeset.spice").write_text("\n".join(nodeset_lines(names, table[-1])) + "\n")
     values = {figure: settled_difference(names, table[-1], first, second)
               for figure, (first, second) in SETTLED_FIGURES.items()}
