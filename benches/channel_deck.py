@@ -85,23 +85,27 @@ STRATEGIES = [("Newton, then ngspice's gmin and source stepping", "", ""),
 SETTLE_OPTIONS = ".options method=gear gmin=1e-15 vntol=1e-5 abstol=1e-11"
 
 # Starts of the settle run, tried in turn: the supplies ramped from zero, with
-# settle high from the start, and a short pseudo-transient with settle high.
-# At fast, 105 C the ramp stops with "timestep too small" at the bandgap's
-# npn13G2. At fast, -40 C the pseudo-transient stopped at the Hall plate model
-# with 10 ns steps and went through with 2 ns.
+# settle high from the start, the same with a first step of 1 us in place of
+# 10 us, and a short pseudo-transient with settle high. At fast, 105 C the ramp
+# stops with "timestep too small" at the bandgap's npn13G2, and at slow, -40 C
+# it stopped there with 10 us first steps and went through with 1 us. At fast,
+# -40 C the pseudo-transient stopped at the Hall plate model with 10 ns steps
+# and went through with 2 ns.
 RELEASE = f"{SETTLE_RELEASE} {{vddl}} {SETTLE_RELEASE + 10e-6} 0"
-SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEASE})", ""),
+SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEASE})", "", "10u"),
+                 ("a supply ramp from zero with 1 us first steps", RAMP,
+                  f"pwl(0 0 10u {{vddl}} {RELEASE})", "", "1u"),
                  ("a pseudo-transient with 10 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
-                  "optran 0 0 0 10n 50u 0"),
+                  "optran 0 0 0 10n 50u 0", "10u"),
                  ("a pseudo-transient with 2 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
-                  "optran 0 0 0 2n 50u 0")]
+                  "optran 0 0 0 2n 50u 0", "10u")]
 
 SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
 Vsettle settle_level 0 {{settle}}
 {SETTLE_OPTIONS}
 .control
 {{start}}
-tran 10u {SETTLE_END:g} {SETTLE_END - 0.02:g} 5m
+tran {{first}} {SETTLE_END:g} {SETTLE_END - 0.02:g} 5m
 rusage trantime tranpoints
 set filetype=ascii
 write settled.raw
@@ -163,7 +167,7 @@ Vsettle settle_level 0 {{settle}}
 {SETTLE_OPTIONS}
 .control
 {{start}}
-tran 10u {RESET_END:g} {RESET_END - 1e-4:g} 10u
+tran {{first}} {RESET_END:g} {RESET_END - 1e-4:g} 10u
 set filetype=ascii
 write settled.raw
 .endc
@@ -276,14 +280,14 @@ def operating_point_shift(names, settled, op):
 
 
 def settle_from_starts(folder, name, deck):
-    """Run deck(supplies, settle, optran) from each of SETTLE_STARTS in turn
+    """Run deck(supplies, settle, optran, first) from each of SETTLE_STARTS in turn
     until one goes through. Returns how it started, with the starts that
     failed, and its log."""
     failed = []
-    for number, (start, supplies, settle, optran) in enumerate(SETTLE_STARTS, 1):
+    for number, (start, supplies, settle, optran, first) in enumerate(SETTLE_STARTS, 1):
         run = f"{name}_settle" if number == 1 else f"{name}_settle_{number}"
         try:
-            output = simulate(folder, run, deck(supplies, settle, optran))
+            output = simulate(folder, run, deck(supplies, settle, optran, first))
             return start + "".join(f"; the run {reason}" for reason in failed), output
         except MeasureError:
             if number == len(SETTLE_STARTS):
@@ -296,10 +300,11 @@ def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="
     ramp, the operating point from its end state, then the analysis lines."""
     field_source = f"Vfield field 0 {field}\n"
 
-    def deck(supplies, _, optran):
+    def deck(supplies, _, optran, first):
         level = "pwl(0 0 10u {vddl})" if supplies == RAMP else "{vddl}"
         return (deck_head(folder, f"{name}: settle high", code, hall, coil, supplies)
-                + field_source + RESET_SETTLE_RUN.format(settle=level, start=optran))
+                + field_source + RESET_SETTLE_RUN.format(settle=level, start=optran,
+                                                         first=first))
 
     start, _ = settle_from_starts(folder, name, deck)
     names, table = read_ascii_raw(folder / "settled.raw")
@@ -327,9 +332,9 @@ def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1
     """
     field_source = f"Vfield field 0 {field}\n{extra}\n"
 
-    def deck(supplies, settle, optran):
+    def deck(supplies, settle, optran, first):
         return (deck_head(folder, f"{name}: settle", code, hall, coil, supplies)
-                + field_source + SETTLE_RUN.format(settle=settle, start=optran))
+                + field_source + SETTLE_RUN.format(settle=settle, start=optran, first=first))
 
     start, output = settle_from_starts(folder, name, deck)
     cpu, points = transient_cost(output)
