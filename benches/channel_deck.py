@@ -84,21 +84,24 @@ STRATEGIES = [("Newton, then ngspice's gmin and source stepping", "", ""),
 # with 1 us steps, and reltol 1e-3 stalled the bandgap at the settle edge.
 SETTLE_OPTIONS = ".options method=gear gmin=1e-15 vntol=1e-5 abstol=1e-11"
 
-# Starts of the settle run, tried in turn: the supplies ramped from zero, with
-# settle high from the start, the same with a first step of 1 us in place of
-# 10 us, and a short pseudo-transient with settle high. At fast, 105 C the ramp
-# stops with "timestep too small" at the bandgap's npn13G2, and at slow, -40 C
-# it stopped there with 10 us first steps and went through with 1 us. At fast,
-# -40 C the pseudo-transient stopped at the Hall plate model with 10 ns steps
-# and went through with 2 ns.
+# Starts of the settle run, tried in turn: the supplies ramped from zero in
+# 10 us, with settle high from the start, a short pseudo-transient with settle
+# high, and the supplies ramped in 3 us. At fast, 105 C the 10 us ramp stops
+# with "timestep too small" at the bandgap's npn13G2. At fast, -40 C the
+# pseudo-transient stopped at the Hall plate model with 10 ns steps and went
+# through with 2 ns. At slow, -40 C the 10 us ramp (with first steps of 10 us
+# or 1 us) and both pseudo-transients stopped, and the first 15 us of a 3 us
+# ramp went through.
 RELEASE = f"{SETTLE_RELEASE} {{vddl}} {SETTLE_RELEASE + 10e-6} 0"
+SHORT_RAMP = """Vdd    vdd   0  pwl(0 0 3u {vdd})
+Vddl   vddl  0  pwl(0 0 3u {vddl})"""
 SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEASE})", "", "10u"),
-                 ("a supply ramp from zero with 1 us first steps", RAMP,
-                  f"pwl(0 0 10u {{vddl}} {RELEASE})", "", "1u"),
                  ("a pseudo-transient with 10 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
                   "optran 0 0 0 10n 50u 0", "10u"),
                  ("a pseudo-transient with 2 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
-                  "optran 0 0 0 2n 50u 0", "10u")]
+                  "optran 0 0 0 2n 50u 0", "10u"),
+                 ("a supply ramp from zero in 3 us", SHORT_RAMP,
+                  f"pwl(0 0 10u {{vddl}} {RELEASE})", "", "10u")]
 
 SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
 Vsettle settle_level 0 {{settle}}
@@ -301,7 +304,8 @@ def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="
     field_source = f"Vfield field 0 {field}\n"
 
     def deck(supplies, _, optran, first):
-        level = "pwl(0 0 10u {vddl})" if supplies == RAMP else "{vddl}"
+        level = {RAMP: "pwl(0 0 10u {vddl})", SHORT_RAMP: "pwl(0 0 3u {vddl})"}.get(supplies,
+                                                                                 "{vddl}")
         return (deck_head(folder, f"{name}: settle high", code, hall, coil, supplies)
                 + field_source + RESET_SETTLE_RUN.format(settle=level, start=optran,
                                                          first=first))
