@@ -90,25 +90,24 @@ SETTLE_OPTIONS = ".options method=gear gmin=1e-15 vntol=1e-5 abstol=1e-11"
 # with "timestep too small" at the bandgap's npn13G2. At fast, -40 C the
 # pseudo-transient stopped at the Hall plate model with 10 ns steps and went
 # through with 2 ns. At slow, -40 C the 10 us ramp (with first steps of 10 us
-# or 1 us) and both pseudo-transients stopped, and the first 15 us of a 3 us
-# ramp went through.
+# or 1 us) and both pseudo-transients stopped, and the 3 us ramp went through.
 RELEASE = f"{SETTLE_RELEASE} {{vddl}} {SETTLE_RELEASE + 10e-6} 0"
 SHORT_RAMP = """Vdd    vdd   0  pwl(0 0 3u {vdd})
 Vddl   vddl  0  pwl(0 0 3u {vddl})"""
-SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEASE})", "", "10u"),
+SETTLE_STARTS = [("a supply ramp from zero", RAMP, f"pwl(0 0 10u {{vddl}} {RELEASE})", ""),
                  ("a pseudo-transient with 10 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
-                  "optran 0 0 0 10n 50u 0", "10u"),
+                  "optran 0 0 0 10n 50u 0"),
                  ("a pseudo-transient with 2 ns steps", STEADY, f"pwl(0 {{vddl}} {RELEASE})",
-                  "optran 0 0 0 2n 50u 0", "10u"),
+                  "optran 0 0 0 2n 50u 0"),
                  ("a supply ramp from zero in 3 us", SHORT_RAMP,
-                  f"pwl(0 0 10u {{vddl}} {RELEASE})", "", "10u")]
+                  f"pwl(0 0 10u {{vddl}} {RELEASE})", "")]
 
 SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
 Vsettle settle_level 0 {{settle}}
 {SETTLE_OPTIONS}
 .control
 {{start}}
-tran {{first}} {SETTLE_END:g} {SETTLE_END - 0.02:g} 5m
+tran 10u {{end:g}} {{kept:g}} {{largest}}
 rusage trantime tranpoints
 set filetype=ascii
 write settled.raw
@@ -165,17 +164,6 @@ print {" ".join(SHIFT_NODES)} > held_nodes.txt
 # see the ccia's DC state. Newton alone from the supplies at zero did not
 # converge, nor did ngspice's stepping.
 RESET_END = 2e-3
-RESET_SETTLE_RUN = f"""Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
-Vsettle settle_level 0 {{settle}}
-{SETTLE_OPTIONS}
-.control
-{{start}}
-tran {{first}} {RESET_END:g} {RESET_END - 1e-4:g} 10u
-set filetype=ascii
-write settled.raw
-.endc
-.end
-"""
 RESET_RUN = """Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level held_phases
 Vsettle settle_level 0 {{vddl}}
 .include nodeset.spice
@@ -283,14 +271,14 @@ def operating_point_shift(names, settled, op):
 
 
 def settle_from_starts(folder, name, deck):
-    """Run deck(supplies, settle, optran, first) from each of SETTLE_STARTS in turn
+    """Run deck(supplies, settle, optran) from each of SETTLE_STARTS in turn
     until one goes through. Returns how it started, with the starts that
     failed, and its log."""
     failed = []
-    for number, (start, supplies, settle, optran, first) in enumerate(SETTLE_STARTS, 1):
+    for number, (start, supplies, settle, optran) in enumerate(SETTLE_STARTS, 1):
         run = f"{name}_settle" if number == 1 else f"{name}_settle_{number}"
         try:
-            output = simulate(folder, run, deck(supplies, settle, optran, first))
+            output = simulate(folder, run, deck(supplies, settle, optran))
             return start + "".join(f"; the run {reason}" for reason in failed), output
         except MeasureError:
             if number == len(SETTLE_STARTS):
@@ -303,12 +291,11 @@ def reset_run(folder, name, analysis, code=NOMINAL_CODE, hall=1, coil=1, field="
     ramp, the operating point from its end state, then the analysis lines."""
     field_source = f"Vfield field 0 {field}\n"
 
-    def deck(supplies, _, optran, first):
-        level = {RAMP: "pwl(0 0 10u {vddl})", SHORT_RAMP: "pwl(0 0 3u {vddl})"}.get(supplies,
-                                                                                 "{vddl}")
+    def deck(supplies, _, optran):
+        level = "{vddl}" if supplies == STEADY else "pwl(0 0 10u {vddl})"
         return (deck_head(folder, f"{name}: settle high", code, hall, coil, supplies)
-                + field_source + RESET_SETTLE_RUN.format(settle=level, start=optran,
-                                                         first=first))
+                + field_source + SETTLE_RUN.format(settle=level, start=optran, end=RESET_END,
+                                                   kept=RESET_END - 1e-4, largest="10u"))
 
     start, _ = settle_from_starts(folder, name, deck)
     names, table = read_ascii_raw(folder / "settled.raw")
@@ -336,9 +323,10 @@ def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1
     """
     field_source = f"Vfield field 0 {field}\n{extra}\n"
 
-    def deck(supplies, settle, optran, first):
+    def deck(supplies, settle, optran):
         return (deck_head(folder, f"{name}: settle", code, hall, coil, supplies)
-                + field_source + SETTLE_RUN.format(settle=settle, start=optran, first=first))
+                + field_source + SETTLE_RUN.format(settle=settle, start=optran, end=SETTLE_END,
+                                                   kept=SETTLE_END - 0.02, largest="5m"))
 
     start, output = settle_from_starts(folder, name, deck)
     cpu, points = transient_cost(output)

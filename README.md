@@ -32,14 +32,13 @@ and the coil are bench models in `benches/models/`, outside the IP.
 
 ## 2 Results
 
-All figures are from the schematic netlists, since no layout is drawn yet.
-Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
-that are not met or not measured yet are on the pending list. The block
-benches below come from the sign-off run of `.ci/run` on a clean clone of
-commit 6ae1961 (its spec/values.csv), except stab_inverting and
-stab_integrator, whose cells have changed since and which come from
-`signoff sim signoff/coilsense.toml BENCH --corner CORNER` of this commit.
-The other block benches contain none of the changed cells.
+All figures are from the schematic netlists, since no layout is drawn yet,
+and come from the sign-off run of `.ci/run` on a clean clone of commit
+e9a4765 (its spec/values.csv and the command and post logs of each run). The
+commit after it changed only comments, documents and the Python that writes
+the settle decks, which it writes unchanged. Where a row also runs at -40 C
+and 105 C, the worse of the two is given. Rows that are not met or not
+measured yet are on the pending list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -64,13 +63,7 @@ runs found the operating point by Newton. The servo and combiner margins are tak
 about the end of a 1 ms pseudo-transient, not a DC solution (pending rows
 stab_servo_operating_point and stab_combiner_operating_point).
 
-The whole-channel rows come from runs of this commit's channel and step decks,
-each copied with its corner's header into a folder of its own and run by
-ngspice alone (the channel at tt and slow with its transient extended to
-1.72 ms, which changes nothing before 1.625 ms). The step bench at tt ran
-under `signoff sim signoff/coilsense.toml step --corner tt` up to its trim
-code, and its step transient by the bench's own function. The sign-off run of
-CI repeats them all.
+The whole-channel rows come from the same sign-off run.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -85,36 +78,35 @@ On the five mismatch samples at tt the offset was 2.09, -17.84, -28.71 and
 5). Sample 4 and the step transients at slow and fast stopped with "timestep
 too small" in the hall_bias bandgap (note "channel: transients stopped at a
 phase edge in the hall_bias bandgap"), so those values are missing and stand
-on the pending list. The trim codes were 70 at tt, 46 at slow and 103 at fast,
+on the pending list. The step bench's notes give trim codes of 70 at tt, 46 at
+slow and 103 at fast,
 with coil path gains of 197.14, 165.52 and 236.33 V/T and Hall path gains at
-code 64 of 192.51, 178.15 and 204.69 V/T. After settle the 1 mT step settled
-at 195.0 mV at tt, and V_OH reached at most 0.255 V differential over the
+code 64 of 192.51, 178.15 and 204.69 V/T. The 1 mT step settled at 194.97 mV
+at tt, and V_OH reached at most 0.255 V differential over the
 +5 mT and -5 mT levels.
 
-Leaving reset with 5 mT present (`make ripple-field`, tt) gave 189.85 uT of
+Leaving reset with 5 mT present (`make ripple-field` on commit caf8c98, whose
+circuits and channel deck are these, tt) gave 189.85 uT of
 ripple in the window, against the specification's 100 uT, and 2.10 mA of
 supply current. The ripple fell to 52.5 uT in the last period of the fast
 mode, jumped to 415 uT when it ended and decayed to 85.2 uT by the last period
 of the window (note "ripple_loop: ripple after the fast mode with a field
 present"). The offset figure of that run is the field itself at code 64.
 
-The held benches give these figures at each temperature end, in the
-sign-off run of commit 6ae1961. `signoff sim` of the bandwidth bench at tt on
-this commit gave the same 7.62 and 7.48 MHz, and the noise bench was not run
-again before CI.
+The held benches give these figures at each temperature end.
 
 | Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
 |---|---|---|---|---|---|---|---|
 | bandwidth | at least 1 MHz | 7.62 MHz | 7.48 MHz | 7.14 MHz | 7.03 MHz | 8.20 MHz | 8.00 MHz |
-| noise (estimate) | at most 60 uT rms | 27.21 uT | 43.79 uT | 29.97 uT | 46.99 uT | 24.52 uT | 41.35 uT |
-| settled ccia input to output (bandwidth run) | at most 30 mV | 0.26 mV | 0.16 mV | 0.08 mV | 0.22 mV | 0.13 mV | 0.12 mV |
-| settled inverting stage split (bandwidth run) | at most 0.5 V | 10.0 mV | 11.4 mV | 7.0 mV | 8.6 mV | 11.5 mV | 12.4 mV |
+| noise (estimate) | at most 60 uT rms | 27.26 uT | 44.32 uT | 30.01 uT | 47.06 uT | 24.57 uT | 41.44 uT |
+| settled ccia input to output (bandwidth run) | at most 30 mV | 0.28 mV | 0.17 mV | 0.07 mV | 0.20 mV | 0.13 mV | 0.08 mV |
+| settled inverting stage split (bandwidth run) | at most 0.5 V | 10.7 mV | 11.3 mV | 7.6 mV | 8.2 mV | 11.3 mV | 12.3 mV |
 
 The noise is an estimate from .noise with the switches held. Each source is
 weighted by its transfer in spinning operation: the ripple integrator's
 outputs are held at AC ground for the sweep, because spinning its choppers
 move baseband noise away from it. Held in phase 1 with the loop closed the
-same estimate gives 186 uT rms at tt, -40 C. The chopped stages' flicker
+same estimate gives 186.09 uT rms at tt, -40 C. The chopped stages' flicker
 generators are removed. That removal also takes out the flicker of the
 inverting stage's gain resistors and the ripple loop's Rc, which carry
 baseband signal outside the choppers, and their share has not been measured.
@@ -124,7 +116,7 @@ gives most of the figure (23.8 uT of 27.2 at tt, -40 C, the ccia 12.5 uT). At
 slow, 105 C the coil transconductor adds 40.9 uT and the ccia 22.0 uT.
 
 The held operating point is judged at the end of the settle run. The ccia's
-virtual grounds sat within 0.26 mV of their outputs at every corner and
+virtual grounds sat within 0.28 mV of their outputs at every corner and
 temperature (table above). The ccia's DC path is a replica-biased
 pseudo-resistor pair of about 4.5 GOhm with its wells at the outputs, and no
 junction on the virtual grounds carries bias (note "ccia DC path with settle
@@ -133,10 +125,10 @@ tt, 27 C and between 95 Hz (fast, -40 C) and 223 Hz (fast, 105 C), so a 10 kHz
 square wave sags 4.6 % over each half period at tt and 2.9 % to 6.8 % over the
 corners. These corner figures come from an .ac of the stage alone on a
 standalone deck, which is not committed; they were not measured in the
-channel. At tt and slow, 105 C Newton alone does not find the held operating
-point; there the benches used ngspice's stepping with 1e-12 S from every node
-to ground, which puts about 20 pA through the ccia's DC holds, that is 2 mV
-across them (section 4).
+channel. At slow, 105 C Newton and ngspice's own stepping do not find the
+held operating point, and the bandwidth run used the stepping with 1e-12 S from
+every node to ground, which put 19.7 pA through each ccia DC hold, about 2 mV
+across it (section 4). At tt, 105 C dynamic gmin stepping found it.
 
 ## 3 Use
 
@@ -151,9 +143,9 @@ mismatch samples alongside:
 
     make channel
 
-The run takes about 18 minutes of CPU. After reset is released the sequencer
-holds settle for 4 spinning periods and the fast mode of the ripple loop for 4
-more, so the output is valid 0.8 ms after reset, and the offset window runs
+Each run takes about 15 minutes of CPU (section 5). After reset is released
+the sequencer holds settle for 4 spinning periods and the fast mode of the
+ripple loop for 4 more, so the output is valid 0.8 ms after reset, and the offset window runs
 from 0.82 ms to 1.62 ms.
 
 Run the measurement tests and the sign-off of every configuration:
@@ -199,9 +191,11 @@ input have no DC path but their pseudo-resistors, so their DC level is set by
 pA over time constants of up to a second, and a short pseudo-transient never
 reaches it. `benches/channel_deck.py` therefore finds the held operating point
 in ngspice runs of its own. The first settles the channel for 0.3 s from the
-supplies ramped from zero, with settle high for its first 1 ms (falling back
-to a short pseudo-transient start where the ramp fails). Its end state is the
-DC state that is judged. The next seeds every node with that end state and
+supplies ramped from zero in 10 us, with settle high for its first 1 ms. Where
+that stops, it falls back to a short pseudo-transient start with 10 ns, then
+2 ns steps, and last to the supplies ramped in 3 us, which the bandwidth run at
+slow, -40 C needed. The end state of the settle run is the DC state that is
+judged. The next seeds every node with that end state and
 finds the operating point with settle low, with a DC-only hold (100 MOhm in
 series with 1e12 H) from each of the three pseudo-resistor nodes to the other
 end of its element, without which Newton does not converge. It tries three
@@ -221,34 +215,36 @@ currents as notes.
 
 ## 5 CPU time
 
-The long transients were timed by ngspice's own count (`rusage`), in the runs
-of section 2, with six to nine runs sharing the 8 cores. Each channel and step
-bench prints the CPU time and time points of its transients as notes.
+The long runs were timed by ngspice's own count (`rusage`) in the sign-off run
+of section 2, eight runs at a time on 8 cores. The channel and step benches
+print the CPU time and time points of their transients as notes, and the held
+benches those of their settle run.
 
-| Run | Corner | Simulated | CPU | Time points |
+| Run | tt | slow | fast | Mismatch samples 1, 2, 3, 5 |
 |---|---|---|---|---|
-| channel | tt | 1.72 ms | 1,094 s | 37,248 |
-| channel | slow | 1.72 ms | 1,091 s | 37,583 |
-| channel | fast | 1.625 ms | 928 s | 33,644 |
-| channel, mismatch samples 1, 2, 3, 5 | tt | 1.625 ms | 976 to 1,008 s | 34,996 to 35,584 |
-| step, Hall-gain transient | tt | 1.72 ms | 936 s | 37,420 |
-| step, step transient | tt | 1.65 ms | 785 s | 35,875 |
-| channel with the analog clock (before) | tt | 520 us | 983 s | 46,724 |
-| channel with the clock in Icarus | tt | 520 us | 283 s | 8,969 |
+| channel, 1.625 ms | 860 s, 35,294 points | 934 s, 35,655 points | 910 s, 33,644 points | 917 to 1,029 s, 34,996 to 35,584 points |
+| step, Hall-gain transient, 1.72 ms | 891 s, 37,420 points | stopped (see section 2) | stopped | |
+| step, step transient, 1.65 ms | 932 s, 35,875 points | stopped | stopped | |
 
-The slow corner's whole channel run sets the cap. It took 18 minutes of CPU,
-within signoff's default of 30 minutes a run, but over the budget of 15
+The slow corner's whole channel run sets the cap. It took 15.6 minutes of CPU,
+within signoff's default of 30 minutes a run but over the budget of 15
 minutes (pending row long_run_cpu). The step bench runs two such transients
 after its coil gain and sets its limit to 60 minutes. About 1,600 of the 1,900
 accepted time points of each spinning period are steps under 1 ns at the four
 clusters of phase edges, where the kit buffers and the level shifters switch.
+For comparison, 520 us of the channel at tt took 983 s and 46,724 points with
+the clock as an analog pulse, and 283 s and 8,969 points with the clock inside
+Icarus (note "channel: transient too slow for CI").
 
-The held benches were timed in the sign-off run of commit 6ae1961 by the times
-at which their files were written, twelve runs at once on 8 cores. The settle
-run from the supply ramp took 4 minutes at slow, 105 C, 6 minutes at tt,
-105 C, 12 minutes at slow, -40 C and 18 to 19 minutes at tt and fast, -40 C.
-At fast, 105 C the ramp start failed and the pseudo-transient start ended
-after 12 minutes in all. In `signoff sim` of the bandwidth bench at tt on this
-commit the settle run took 641 s of CPU and 3,415 time points at -40 C and
-209 s and 1,749 points at 105 C, where the operating point came by dynamic
-gmin stepping. The benches set signoff's limit to 45 minutes a run.
+The settle runs of the held benches, for the start that went through, took
+these CPU times in the same run.
+
+| Bench | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
+|---|---|---|---|---|---|---|
+| bandwidth | 615 s | 216 s | 397 s | 164 s | 414 s | 312 s |
+| noise | 686 s | 238 s | 504 s | 196 s | 984 s | 365 s |
+
+Starts that failed before it add their own time (at slow, -40 C three, at
+fast, -40 C two in the bandwidth run). The benches set signoff's limit to 45
+minutes a run. The whole sign-off took 47.8 minutes, over the aim of 45
+(pending row signoff_time).
