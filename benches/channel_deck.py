@@ -25,13 +25,22 @@ SETTLE_RELEASE = 1e-3
 SETTLE_END = 0.3
 
 CCIA_ERROR_LIMIT = 0.03
-INVERTING_SPLIT_LIMIT = 0.5
+CCIA_DIFFERENTIAL_LIMIT = 0.005
 SERVO_ERROR_LIMIT = 0.03
+
+# The integrator's second stage keeps its devices saturated with 0.4 V
+# across them, so each output swings from 0.4 V to vdd - 0.4 V and the
+# differential range is vdd - 0.8 V. The settled correction may take half of
+# it, because the other half carries the field's triangle in the fast mode and
+# the steps of a field reversal.
+INTEGRATOR_HEADROOM = 0.4
+INTEGRATOR_SHARE = 0.5
 
 # DC-state figures at the end of the settle run, as first minus second
 SETTLED_FIGURES = {"ccia_error_p": ("v(xdut.xccia.vgp)", "v(xdut.amp_p)"),
                    "ccia_error_n": ("v(xdut.xccia.vgn)", "v(xdut.amp_n)"),
                    "inverting_split": ("v(xdut.inv_p)", "v(xdut.inv_n)"),
+                   "integrator_output": ("v(xdut.xripple.int_p)", "v(xdut.xripple.int_n)"),
                    "servo_error": ("v(xdut.xservo.vgi)", "v(xdut.xservo.tap_p)")}
 
 DECK_HEAD = """* {title}
@@ -236,19 +245,34 @@ def settled_difference(names, values, first, second):
     return values[names.index(first)] - values[names.index(second)]
 
 
-def check_held_state(values):
-    """Notes on the held state; an error where it is beyond its limits."""
+def integrator_range(vdd):
+    """Differential output range of the ripple integrator in V."""
+    return vdd - 2 * INTEGRATOR_HEADROOM
+
+
+def check_held_state(values, vdd):
+    """Notes on the held state; an error where it is beyond its limits.
+
+    The inverting stage split is printed only: held in phase 1 the integrator
+    sets it to follow V_OH, whatever the ccia does.
+    """
     ccia = max(abs(values["ccia_error_p"]), abs(values["ccia_error_n"]))
-    split = abs(values["inverting_split"])
+    differential = abs(values["ccia_error_p"] - values["ccia_error_n"])
+    integrator = abs(values["integrator_output"])
+    allowed = INTEGRATOR_SHARE * integrator_range(vdd)
     servo = abs(values["servo_error"])
-    notes = [f"note: held operating point, ccia input to output {ccia * 1e3:.3f} mV, "
-             f"inverting stage split {split * 1e3:.2f} mV, servo integrator input "
-             f"{servo * 1e3:.3f} mV"]
+    notes = [f"note: held operating point, ccia input to output {ccia * 1e3:.3f} mV on the "
+             f"worse side and {differential * 1e3:.3f} mV differential, ripple integrator "
+             f"output {integrator * 1e3:.2f} mV differential of {allowed * 1e3:.0f} mV allowed, "
+             f"servo integrator input {servo * 1e3:.3f} mV, inverting stage split "
+             f"{abs(values['inverting_split']) * 1e3:.2f} mV"]
     faults = []
     if ccia > CCIA_ERROR_LIMIT:
         faults.append(f"ccia input to output {ccia * 1e3:.1f} mV")
-    if split > INVERTING_SPLIT_LIMIT:
-        faults.append(f"inverting stage split {split:.3f} V")
+    if differential > CCIA_DIFFERENTIAL_LIMIT:
+        faults.append(f"ccia differential error {differential * 1e3:.2f} mV")
+    if integrator > allowed:
+        faults.append(f"ripple integrator output {integrator:.3f} V differential")
     if servo > SERVO_ERROR_LIMIT:
         faults.append(f"servo integrator input {servo * 1e3:.1f} mV")
     if faults:
@@ -338,7 +362,7 @@ def held_run(folder, name, analysis, extra="", code=NOMINAL_CODE, hall=1, coil=1
     (folder / "nodeset.spice").write_text("\n".join(nodeset_lines(names, table[-1])) + "\n")
     values = {figure: settled_difference(names, table[-1], first, second)
               for figure, (first, second) in SETTLED_FIGURES.items()}
-    notes = [notes_start] + check_held_state(values)
+    notes = [notes_start] + check_held_state(values, float(os.environ["SIGNOFF_VDD"]))
 
     held = deck_head(folder, f"{name}: held", code, hall, coil, STEADY) + field_source
     refused = []

@@ -25,19 +25,24 @@ UNITS_AT_ZERO = 186
 
 # Reset is released at 20 us and the first clock edge after it comes at
 # 20.022 us, so half periods start at 19.631 us plus whole multiples of 50 us.
-# settle falls after 4 periods and fast after 4 more, each one clock after a
-# phase edge, when the ripple loop has settled in its fast mode.
+# settle falls after 4 periods, and fast at cycle 68 of the last half period
+# of 4 more, where the ripple integrator's triangle crosses its mean. The
+# windows count from the first whole period of the slow mode.
 CLOCK = 1 / 2.56e6
 HALF_START = 19.63125e-6
-FAST_END = HALF_START + 16 * PERIOD / 2 + CLOCK
+FAST_FALL = HALF_START + 15 * PERIOD / 2 + 68 * CLOCK
+SLOW_START = HALF_START + 16 * PERIOD / 2 + CLOCK
 
-# Hall gain with the coil silent, at +2 mT over one period from one period
-# after the fast mode, then at -2 mT. The Hall path follows the reversal with
-# R0 C0, 80 us at tt and up to 96 us at the slow corner, so after 0.6 ms it
-# is within 0.2 %, half a trim step.
+# Hall gain at +2 mT over one period from one period into the slow mode,
+# then at -2 mT. The coil is active, so V_OH cancels the field at the ripple
+# integrator as in service; with the coil silent the blanked integrator's
+# triangle would add about 1 % of Hall gain. The output follows the reversal
+# through both paths, and their difference before trim dies away with R0 C0,
+# 80 us at tt and up to 96 us at the slow corner, so after 0.6 ms it is within
+# 0.2 %, half a trim step.
 HALL_FIELD_MT = 2.0
 HALL_WINDOW = PERIOD
-REVERSAL_TIME = FAST_END + PERIOD + HALL_WINDOW
+REVERSAL_TIME = SLOW_START + PERIOD + HALL_WINDOW
 HALL_END = REVERSAL_TIME + 6e-4 + HALL_WINDOW
 
 # The step lands a quarter period into a phase, after 2 periods at rest in the
@@ -54,29 +59,36 @@ END_TIME = MINUS_TIME + LEVEL_DELAY + LEVEL_WINDOW
 
 TRANSIENT_OPTIONS = ".options method=gear xtrtol=7\n"
 
+COIL_GAIN_HZ = 2e5
+
 
 # ------------------------------------------------------------------------------
 # Gain-match trim
 # ------------------------------------------------------------------------------
 
 def coil_gain(folder):
-    """Coil path gain in V/mT from .ac at 50 kHz, Hall plate silent."""
-    analysis = """ac dec 10 40k 60k
+    """Coil path gain in V/mT from .ac at 200 kHz, Hall plate silent.
+
+    With settle high the servo is a fast PI loop that shunts about 2 % of the
+    coil current at 50 kHz, and 200 kHz lies above its reach and still inside
+    the band where flatness is judged.
+    """
+    analysis = """ac dec 20 150k 270k
 let response = v(out_p) - v(out_n)
 wrdata coil_gain.txt response"""
     notes = reset_run(folder, "coil_gain", analysis, hall=0, coil=1)
     frequency, response = read_response(folder / "coil_gain.txt")
-    magnitude = float(np.interp(5e4, frequency, np.abs(response)))
-    in_phase = float(np.interp(5e4, frequency, response.real))
+    magnitude = float(np.interp(COIL_GAIN_HZ, frequency, np.abs(response)))
+    in_phase = float(np.interp(COIL_GAIN_HZ, frequency, response.real))
     # the coil path must follow the field, as the Hall path does
     return (magnitude if in_phase > 0 else -magnitude), notes
 
 
 def hall_gain(folder):
-    """Hall path gain in V/mT from a spinning transient at +-2 mT."""
+    """Hall path gain in V/mT from a spinning transient at +-2 mT, coil active."""
     field = (f"pwl(0 {HALL_FIELD_MT} {REVERSAL_TIME} {HALL_FIELD_MT} "
              f"{REVERSAL_TIME + 10e-6} {-HALL_FIELD_MT})")
-    text = deck_head(folder, "Hall gain", NOMINAL_CODE, 1, 0, RAMP) + f"""
+    text = deck_head(folder, "Hall gain", NOMINAL_CODE, 1, 1, RAMP) + f"""
 Xphase vddl 0 sense1 sense2 bias demod ripple1 ripple2 settle fast spinning_phases
 Vfield field 0 {field}
 {TRANSIENT_OPTIONS}.control
@@ -139,7 +151,7 @@ wrdata step.txt output voh
     plus, _ = window_figures(time, output, PLUS_TIME + LEVEL_DELAY, 1, SPIN_HZ)
     minus, _ = window_figures(time, output, MINUS_TIME + LEVEL_DELAY, 1, SPIN_HZ)
     gain = (plus - minus) / 10e-3
-    peak_voh = float(np.max(np.abs(voh[time > FAST_END])))
+    peak_voh = float(np.max(np.abs(voh[time > FAST_FALL])))
     return settle, gain, settled, peak_voh, cost
 
 

@@ -27,6 +27,11 @@ module sequencer (
     localparam int SETTLE_PERIODS = 4;
     localparam int FAST_PERIODS   = 4;
     localparam int LAST_PERIOD    = SETTLE_PERIODS + FAST_PERIODS;
+    // The ripple integrator holds over the blanked cycles and ramps over the
+    // rest, so its triangle crosses its mean at cycle 68 of a half period.
+    // fast falls there in the last half period of the fast mode, so that the
+    // slow mode starts on the triangle's mean and not at a turning point.
+    localparam int FAST_FALL      = HALF_CYCLES + (BLANK_CYCLES + HALF_CYCLES) / 2;
 
     logic [7:0] count;
     logic [7:0] count_next;
@@ -55,11 +60,16 @@ module sequencer (
     logic       phase_next;
     logic [6:0] position_next;
     logic       bias_next;
+    logic       fast_next;
 
     assign phase_next    = count_next[7];
     assign position_next = count_next[6:0];
     // bias leads the phase by one cycle, the middle of the two-cycle gap
     assign bias_next     = count_next[7] ^ (count_next[6:0] == 7'd127);
+    // count 255 of the last fast period is past the fall too
+    assign fast_next     = periods >= SETTLE_PERIODS[3:0] && periods != LAST_PERIOD[3:0]
+                           && !(periods == LAST_PERIOD[3:0] - 4'd1
+                                && (count_next >= FAST_FALL[7:0] || count_next == 8'd0));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -81,7 +91,7 @@ module sequencer (
             ripple1 <= !phase_next && position_next >= BLANK_CYCLES;
             ripple2 <=  phase_next && position_next >= BLANK_CYCLES;
             settle  <= periods < SETTLE_PERIODS[3:0];
-            fast    <= periods >= SETTLE_PERIODS[3:0] && periods != LAST_PERIOD[3:0];
+            fast    <= fast_next;
         end
     end
 

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -343,6 +344,23 @@ def test_channel_known_answer(tmp_path, offset_v):
     assert values["supply_ma"] == pytest.approx(3.5, abs=0.01)
 
 
+@pytest.mark.parametrize("first_v, last_v", [(0.004, 0.001), (0.001, 0.004)])
+def test_channel_notes_the_first_and_last_period(tmp_path, first_v, last_v):
+    write_channel(tmp_path, 0.4e-3, 0.0, 0.0)
+    table = np.loadtxt(tmp_path / "channel.txt")
+    time = table[:, 0]
+    amplitude = np.where(time < 1.7e-3, first_v, np.where(time < 2.3e-3, 0.002, last_v))
+    table[:, 1] = amplitude * np.cos(2 * math.pi * 1e4 * time)
+    np.savetxt(tmp_path / "channel.txt", table)
+    result = run_channel(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = re.search(r"ripple ([\d.]+) uT in the first period of the window and ([\d.]+) uT "
+                      r"in the last", result.stdout)
+    assert found, result.stdout
+    assert float(found.group(1)) == pytest.approx(first_v / 200 * 1e6, abs=0.2)
+    assert float(found.group(2)) == pytest.approx(last_v / 200 * 1e6, abs=0.2)
+
+
 def test_channel_notes_the_transient_cost(tmp_path):
     write_channel(tmp_path, 0.4e-3, 0.0, 0.0)
     result = run_channel(tmp_path)
@@ -449,7 +467,8 @@ def test_trim_pins_are_binary_from_bit_zero():
 from measure import read_printed  # noqa: E402
 
 HELD_OK = {"ccia_error_p": 2e-3, "ccia_error_n": -1e-3, "inverting_split": 0.012,
-           "servo_error": -4e-4}
+           "integrator_output": -0.02, "servo_error": -4e-4}
+VDD = 3.0
 
 
 def test_printed_values_are_read(tmp_path):
@@ -478,25 +497,57 @@ def test_printed_values_file_missing_fails(tmp_path):
 @pytest.mark.parametrize("first, second", [(2e-3, -1e-3), (-1e-3, 2e-3)])
 def test_held_state_within_limits_gives_the_worst_side(first, second):
     values = dict(HELD_OK, ccia_error_p=first, ccia_error_n=second)
-    notes = channel_deck.check_held_state(values)
-    assert "ccia input to output 2.000 mV" in notes[0]
-    assert "inverting stage split 12.00 mV" in notes[0]
+    notes = channel_deck.check_held_state(values, VDD)
+    assert "ccia input to output 2.000 mV on the worse side and 3.000 mV differential" in notes[0]
+    assert "ripple integrator output 20.00 mV differential of 1100 mV allowed" in notes[0]
     assert "servo integrator input 0.400 mV" in notes[0]
+    assert "inverting stage split 12.00 mV" in notes[0]
 
 
 @pytest.mark.parametrize("side", ["ccia_error_p", "ccia_error_n"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_held_state_fails_on_either_ccia_side(side, sign):
-    values = dict(HELD_OK, **{side: sign * 0.031})
+    values = dict(HELD_OK, ccia_error_p=sign * 0.031, ccia_error_n=sign * 0.031)
     with pytest.raises(MeasureError, match="ccia input to output 31.0 mV"):
-        channel_deck.check_held_state(values)
+        channel_deck.check_held_state(values, VDD)
 
 
-@pytest.mark.parametrize("name, value, words", [("inverting_split", -0.51, "inverting stage split"),
-                                                ("servo_error", 0.031, "servo integrator input")])
-def test_held_state_fails_beyond_the_other_limits(name, value, words):
-    with pytest.raises(MeasureError, match=words):
-        channel_deck.check_held_state(dict(HELD_OK, **{name: value}))
+def test_held_state_passes_equal_ccia_errors():
+    values = dict(HELD_OK, ccia_error_p=0.02, ccia_error_n=0.02)
+    assert "0.000 mV differential" in channel_deck.check_held_state(values, VDD)[0]
+
+
+@pytest.mark.parametrize("first, second", [(2.6e-3, -2.6e-3), (-2.6e-3, 2.6e-3),
+                                           (0.0052, 0.0), (0.0, 0.0052)])
+def test_held_state_fails_on_the_ccia_differential_error(first, second):
+    values = dict(HELD_OK, ccia_error_p=first, ccia_error_n=second)
+    with pytest.raises(MeasureError, match="ccia differential error 5.20 mV"):
+        channel_deck.check_held_state(values, VDD)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_held_state_judges_the_integrator_against_its_range(sign):
+    channel_deck.check_held_state(dict(HELD_OK, integrator_output=sign * 1.0), VDD)
+    channel_deck.check_held_state(dict(HELD_OK, integrator_output=sign * 1.2), 3.6)
+    with pytest.raises(MeasureError, match="ripple integrator output 1.200 V"):
+        channel_deck.check_held_state(dict(HELD_OK, integrator_output=sign * 1.2), VDD)
+
+
+def test_held_state_ignores_the_inverting_stage_split():
+    notes = channel_deck.check_held_state(dict(HELD_OK, inverting_split=-1.2), VDD)
+    assert "inverting stage split 1200.00 mV" in notes[0]
+
+
+def test_held_state_fails_beyond_the_servo_limit():
+    with pytest.raises(MeasureError, match="servo integrator input"):
+        channel_deck.check_held_state(dict(HELD_OK, servo_error=0.031), VDD)
+
+
+def test_held_state_without_a_figure_fails():
+    values = dict(HELD_OK)
+    del values["integrator_output"]
+    with pytest.raises(KeyError):
+        channel_deck.check_held_state(values, VDD)
 
 
 def test_nodesets_skip_inner_nodes_currents_and_the_coil():

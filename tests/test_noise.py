@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_noise.py    known answers and bad inputs for the noise bench
+# test_noise.py    known answers and bad inputs for the held noise figure
 # ==============================================================================
 
 import math
@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
-import noise  # noqa: E402
+import held  # noqa: E402
 from measure import (MeasureError, instance_of, noise_by_instance,  # noqa: E402
                      noise_generators, read_ascii_raw)
 
@@ -36,9 +36,9 @@ def coil_flicker_ut():
     return math.sqrt(power) * 1e6
 
 
-def case_folder(tmp_path, held, spinning):
-    shutil.copy(held, tmp_path / noise.HELD_FILE)
-    shutil.copy(spinning, tmp_path / noise.SPINNING_FILE)
+def case_folder(tmp_path, held_spectra, spinning):
+    shutil.copy(held_spectra, tmp_path / held.HELD_FILE)
+    shutil.copy(spinning, tmp_path / held.SPINNING_FILE)
     return tmp_path
 
 
@@ -51,28 +51,28 @@ def test_hand_figure_of_the_coil_flicker():
 
 
 def test_coil_flicker_alone_gives_its_hand_figure():
-    figures = noise.measure(CASES / "noise_coil", CHOPPED)
+    figures = held.measure(CASES / "noise_coil", CHOPPED)
     assert figures["spinning"] * 1e3 == pytest.approx(coil_flicker_ut(), rel=0.02)
 
 
 def test_returning_coil_noise_raises_only_the_held_figure(tmp_path):
-    spinning = CASES / "noise_coil" / noise.SPINNING_FILE
-    returned = noise.measure(CASES / "noise_coil", CHOPPED)
-    plain = noise.measure(case_folder(tmp_path, spinning, spinning), CHOPPED)
+    spinning = CASES / "noise_coil" / held.SPINNING_FILE
+    returned = held.measure(CASES / "noise_coil", CHOPPED)
+    plain = held.measure(case_folder(tmp_path, spinning, spinning), CHOPPED)
     assert returned["spinning"] == pytest.approx(plain["spinning"], rel=1e-9)
     assert plain["held"] == pytest.approx(plain["spinning"], rel=1e-9)
     assert returned["held"] > 3 * returned["spinning"]
 
 
 def test_chopped_flicker_is_left_in_only_for_the_note():
-    figures = noise.measure(CASES / "noise_coil", CHOPPED)
+    figures = held.measure(CASES / "noise_coil", CHOPPED)
     # the ccia flicker is ten times the coil's below f_c and more above it
     assert figures["with_flicker"] > 5 * figures["spinning"]
 
 
 def test_two_point_case_through_the_bench(tmp_path):
     raw = CASES / "noise_raw" / "noise_spectra.txt"
-    figures = noise.measure(case_folder(tmp_path, raw, raw), ["x1.xccia"])
+    figures = held.measure(case_folder(tmp_path, raw, raw), ["x1.xccia"])
     # density/gain falls from sqrt(41)/200 to sqrt(5)/200 between the two points
     grid = np.logspace(2, 6, 2000)
     density = np.interp(np.log10(grid), [2, 6], [math.sqrt(41) / 200, math.sqrt(5) / 200])
@@ -86,7 +86,7 @@ def test_two_point_case_through_the_bench(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_instances_add_up_to_the_estimate():
-    figures = noise.measure(CASES / "noise_coil", CHOPPED)
+    figures = held.measure(CASES / "noise_coil", CHOPPED)
     instances = figures["instances"]
     assert set(instances) == {"xdut.xgm", "xdut.xccia"}
     assert instances["xdut.xgm"] * 1e3 == pytest.approx(coil_flicker_ut(), rel=0.02)
@@ -116,7 +116,7 @@ def test_instance_of_a_generator(name, instance):
 def test_largest_sources_are_listed_first(order):
     sources = [("xdut.xccia", 0.001), ("xdut.xgm", 0.027), ("xdut.xcomb", 0.01)][::order]
     figures = {"spinning": 0.03, "held": 0.3, "with_flicker": 0.04, "instances": dict(sources)}
-    lines = noise.notes(figures)
+    lines = held.notes(figures)
     assert lines[-1].endswith("xdut.xgm 27.000, xdut.xcomb 10.000, xdut.xccia 1.000")
     assert all("=" not in line for line in lines)
 
@@ -127,16 +127,16 @@ def test_largest_sources_are_listed_first(order):
 
 def test_missing_files_fail():
     with pytest.raises(MeasureError):
-        noise.measure(CASES / "empty_dir", CHOPPED)
+        held.measure(CASES / "empty_dir", CHOPPED)
 
 
 @pytest.mark.parametrize("missing", ["HELD_FILE", "SPINNING_FILE"])
 def test_either_file_missing_fails(tmp_path, missing):
-    folder = case_folder(tmp_path, CASES / "noise_coil" / noise.HELD_FILE,
-                         CASES / "noise_coil" / noise.SPINNING_FILE)
-    (folder / getattr(noise, missing)).unlink()
+    folder = case_folder(tmp_path, CASES / "noise_coil" / held.HELD_FILE,
+                         CASES / "noise_coil" / held.SPINNING_FILE)
+    (folder / getattr(held, missing)).unlink()
     with pytest.raises(MeasureError):
-        noise.measure(folder, CHOPPED)
+        held.measure(folder, CHOPPED)
 
 
 @pytest.mark.parametrize("garbled", ["held", "spinning"])
@@ -146,12 +146,12 @@ def test_either_file_garbled_fails(tmp_path, garbled):
     folder = case_folder(tmp_path, bad if garbled == "held" else good,
                          bad if garbled == "spinning" else good)
     with pytest.raises(MeasureError):
-        noise.measure(folder, ["x1.xccia"])
+        held.measure(folder, ["x1.xccia"])
 
 
 def test_spectra_without_generators_fail(tmp_path):
     # a sweep written without its generators cannot be brought to the white floor
-    names, table = read_ascii_raw(CASES / "noise_coil" / noise.SPINNING_FILE)
+    names, table = read_ascii_raw(CASES / "noise_coil" / held.SPINNING_FILE)
     keep = [names.index(name) for name in ("frequency", "inoise_spectrum", "onoise_spectrum")]
     lines = ["Title: totals only", "Plotname: Noise Spectral Density Curves", "Flags: real",
              "No. Variables: 3", f"No. Points: {len(table)}", "Variables:"]
@@ -162,11 +162,11 @@ def test_spectra_without_generators_fail(tmp_path):
     path = tmp_path / "totals.txt"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
-        noise.measure(case_folder(tmp_path, path, path), CHOPPED)
+        held.measure(case_folder(tmp_path, path, path), CHOPPED)
 
 
 def test_generators_short_of_the_total_fail():
-    names, table = read_ascii_raw(CASES / "noise_coil" / noise.SPINNING_FILE)
+    names, table = read_ascii_raw(CASES / "noise_coil" / held.SPINNING_FILE)
     table = table.copy()
     table[:, names.index("onoise_n.xdut.xgm.xm1.nsg13_hv_nmos_flicker")] *= 0.5
     with pytest.raises(MeasureError):
@@ -174,7 +174,7 @@ def test_generators_short_of_the_total_fail():
 
 
 def test_zero_input_density_fails():
-    names, table = read_ascii_raw(CASES / "noise_coil" / noise.SPINNING_FILE)
+    names, table = read_ascii_raw(CASES / "noise_coil" / held.SPINNING_FILE)
     assert noise_by_instance(names, table, CHOPPED, 100, 1e6)
     table = table.copy()
     table[3, names.index("inoise_spectrum")] = 0

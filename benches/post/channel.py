@@ -34,6 +34,8 @@ def main():
             if np.any(data[phase][window] > data["vddl"][window] / 2):
                 raise MeasureError(f"{phase} is high inside the window")
         offset, ripple = window_figures(time, data["output"], start, PERIODS, SPIN_HZ)
+        _, first = window_figures(time, data["output"], start, 1, SPIN_HZ)
+        _, last = window_figures(time, data["output"], stop - 1 / SPIN_HZ, 1, SPIN_HZ)
         supply, _ = window_figures(time, data["supply"] - data["plate"], start, PERIODS, SPIN_HZ)
         log = folder / "run.log"
         if not log.is_file():
@@ -44,6 +46,8 @@ def main():
     print(f"offset_ut = {offset / SENSITIVITY_V_PER_T * 1e6:.2f}")
     print(f"ripple_ut = {ripple / SENSITIVITY_V_PER_T * 1e6:.2f}")
     print(f"supply_ma = {supply * 1e3:.4f}")
+    print(f"note: ripple {first / SENSITIVITY_V_PER_T * 1e6:.2f} uT in the first period of the "
+          f"window and {last / SENSITIVITY_V_PER_T * 1e6:.2f} uT in the last")
     print(f"note: transient of {time[-1] * 1e3:.3f} ms took {cpu:.0f} s of CPU and {points} "
           "time points")
     released = time >= time[np.argmax(data["settle"] < data["vddl"] / 2)]

@@ -9,8 +9,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 from channel_deck import held_run, prepare  # noqa: E402
-from measure import (MeasureError, fail, integrated_input_noise, noise_by_instance,  # noqa: E402
-                     noise_gain, read_ascii_raw, white_floor_noise)
+from measure import (MeasureError, fail, integrated_input_noise, lowpass_corner,  # noqa: E402
+                     noise_by_instance, noise_gain, read_ascii_raw, read_response,
+                     white_floor_noise)
+
+REFERENCE_HZ = 2e4
+RESPONSE_FILE = "response.txt"
 
 LOW_HZ = 100.0
 HIGH_HZ = 1e6
@@ -34,7 +38,11 @@ Cground_n xdut.xripple.int_n 0 1e-18"""
 # leaves its integrated plot current, so the spectra are the previous plot.
 SWEEP = "noise v(out_p, out_n) Vfield dec 20 50 2meg 1"
 
-ANALYSIS = f"""{SWEEP}
+# one settle run serves both analyses, since it is most of the bench's cost
+ANALYSIS = f"""ac dec 20 1k 100meg
+let response = v(out_p) - v(out_n)
+wrdata {RESPONSE_FILE} response
+{SWEEP}
 setplot previous
 set filetype=ascii
 write {HELD_FILE}
@@ -84,11 +92,14 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         prepare(folder)
-        held_notes = held_run(folder, "noise", ANALYSIS, extra=LOOP_GROUNDS)
+        held_notes = held_run(folder, "held", ANALYSIS, extra=LOOP_GROUNDS)
+        frequency, response = read_response(folder / RESPONSE_FILE)
+        corner = lowpass_corner(frequency, response, REFERENCE_HZ)
         figures = measure(folder, chopped)
     except MeasureError as error:
         fail(str(error))
     print("\n".join(held_notes + notes(figures)))
+    print(f"f3db_mhz = {corner / 1e6:.4f}")
     print(f"noise_ut = {figures['spinning'] * 1e3:.3f}")
 
 
