@@ -9,9 +9,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 from channel_deck import held_run, prepare  # noqa: E402
-from measure import (MeasureError, fail, integrated_input_noise, lowpass_corner,  # noqa: E402
-                     noise_by_instance, noise_gain, read_ascii_raw, read_response,
-                     white_floor_noise)
+from measure import (MeasureError, fail, flicker_noise, integrated_input_noise,  # noqa: E402
+                     lowpass_corner, noise_by_instance, noise_gain, read_ascii_raw,
+                     read_response, white_floor_noise)
 
 REFERENCE_HZ = 2e4
 RESPONSE_FILE = "response.txt"
@@ -19,6 +19,12 @@ RESPONSE_FILE = "response.txt"
 LOW_HZ = 100.0
 HIGH_HZ = 1e6
 LISTED = 5
+
+# The gain resistors of the inverting stage and the ripple loop's Rc lie
+# outside the choppers and carry baseband signal, so their flicker noise is
+# not moved to f_spin and stays in the estimate.
+BASEBAND_RESISTORS = ["xdut.xinv.xr1p", "xdut.xinv.xr1n", "xdut.xinv.xr2p", "xdut.xinv.xr2n",
+                      "xdut.xripple.xrcp", "xdut.xripple.xrcn"]
 
 HELD_FILE = "noise_held.txt"
 SPINNING_FILE = "noise_spinning.txt"
@@ -57,22 +63,25 @@ write {SPINNING_FILE}"""
 # ------------------------------------------------------------------------------
 
 
-def measure(folder, chopped):
+def measure(folder, chopped, kept=()):
     """Input-referred figures in mT rms, the field source being in mT.
 
     spinning is the estimate, held the same from the sweep with the ripple
     loop closed, with_flicker the estimate with the chopped stages' flicker
-    left in, and instances the estimate by instance.
+    left in, kept_flicker the flicker of the devices in kept alone (which
+    the estimate holds), and instances the estimate by instance.
     """
     held = read_ascii_raw(Path(folder) / HELD_FILE)
     names, table = read_ascii_raw(Path(folder) / SPINNING_FILE)
     gain = noise_gain(names, table)
     frequency = table[:, names.index("frequency")]
     output = table[:, names.index("onoise_spectrum")]
-    return {"spinning": white_floor_noise(names, table, chopped, LOW_HZ, HIGH_HZ),
-            "held": white_floor_noise(*held, chopped, LOW_HZ, HIGH_HZ),
+    return {"spinning": white_floor_noise(names, table, chopped, LOW_HZ, HIGH_HZ, kept),
+            "held": white_floor_noise(*held, chopped, LOW_HZ, HIGH_HZ, kept),
             "with_flicker": integrated_input_noise(frequency, output, gain, LOW_HZ, HIGH_HZ),
-            "instances": noise_by_instance(names, table, chopped, LOW_HZ, HIGH_HZ)}
+            "kept_flicker": (flicker_noise(names, table, kept, LOW_HZ, HIGH_HZ) if kept
+                             else 0.0),
+            "instances": noise_by_instance(names, table, chopped, LOW_HZ, HIGH_HZ, kept)}
 
 
 def notes(figures):
@@ -81,6 +90,8 @@ def notes(figures):
             f"{figures['held'] * 1e3:.3f} uT rms",
             f"note: with the chopped stages' flicker left in, the estimate would be "
             f"{figures['with_flicker'] * 1e3:.3f} uT rms",
+            f"note: the flicker of the baseband resistors outside the choppers, kept in the "
+            f"estimate, is {figures['kept_flicker'] * 1e3:.3f} uT rms alone",
             "note: largest sources in uT rms, " +
             ", ".join(f"{instance} {value * 1e3:.3f}" for instance, value in largest[:LISTED])]
 
@@ -95,7 +106,7 @@ def main():
         held_notes = held_run(folder, "held", ANALYSIS, extra=LOOP_GROUNDS)
         frequency, response = read_response(folder / RESPONSE_FILE)
         corner = lowpass_corner(frequency, response, REFERENCE_HZ)
-        figures = measure(folder, chopped)
+        figures = measure(folder, chopped, BASEBAND_RESISTORS)
     except MeasureError as error:
         fail(str(error))
     print("\n".join(held_notes + notes(figures)))

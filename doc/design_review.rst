@@ -14,7 +14,10 @@ calculation, with concrete cases worked through at the worst corner. A second
 round read the revised plan and the specification for cases that the first had
 not worked through, again without simulation. A third round read the first
 cut of the circuits and benches, measured its blockers with short runs at tt
-on the schematic, and then worked the revised plan through by reading. Each finding below names the
+on the schematic, and then worked the revised plan through by reading. A
+fourth round read the channel after its first whole-channel sign-off, ran it
+at tt, at two crossed corners and on one mismatch sample, and then worked the
+revised plan through by reading. Each finding below names the
 failing case, its severity, the fix taken into the design or the reason for
 none, and the bench or run that covers it.
 
@@ -254,3 +257,88 @@ was found properly, as its row says.
        than 50 mV from the servo's target.
      - bandwidth row of the coil_gm configuration. Not built yet, on the
        pending list.
+
+5 Findings of the fourth round
+==============================
+
+The first three findings below come from runs of the landed channel, the
+others from reading the revised plan and the planned faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The Hall bias stops the solver. "timestep too small" in the bandgap's
+       transistor voided 3 of 14 sign-off transients and a run at ff, 3.6 V,
+       -40 C, each at the demod edge where the next sense switch closes, and
+       it stopped every run with the looser tolerances that would halve the
+       CPU time. The same bandgap with pnpMPA stopped too.
+     - high
+     - The DAC outputs are cascoded and the reference gate is decoupled, so
+       that the plate's phase edges no longer reach the bandgap, and the
+       bipolar device is chosen after that.
+     - Every transient of the sign-off, on every mismatch sample and at the
+       crossed corners (`make crossed`), must run to its end.
+   * - fast falls one clock after a phase edge, at a turning point of the
+       integrator's triangle. Leaving reset with 5 mT present the ripple
+       jumped to 415 uT when fast fell and was 190 uT over the window.
+     - medium
+     - fast falls at cycle 68 of the last half period, where the triangle
+       crosses its mean.
+     - `make ripple-field`; the channel bench prints the ripple of the first
+       and last period of its window.
+   * - stab_servo and stab_combiner take their margins about the end of a
+       1 ms pseudo-transient, not a DC solution.
+     - medium
+     - A DC operating point seeded from a settle run, as in the held bench.
+     - servo_phase_margin, combiner_phase_margin and
+       combiner_cm_phase_margin, whose runs must reach their operating point
+       by Newton or completed stepping.
+   * - The CPU list left out the held benches, whose settle runs alone took
+       85 CPU-minutes, so the whole sign-off needs at least 350 CPU-minutes,
+       about 54 minutes on 8 cores, and the step bench at slow runs two
+       16-minute transients in a row.
+     - high
+     - Bandwidth and noise come from one held bench with one settle run, the
+       model's agreement from the step bench's own step, and the budget is
+       about 200 CPU-minutes with the step bench under 30.
+     - CPU time of every long run and their sum in the README; the sign-off
+       time.
+   * - The trim reads the coil gain at 50 kHz with settle high, where the
+       servo shunts about 2 % of the coil current, and the Hall gain with the
+       coil silent, where the blanked integrator's triangle adds about 1 %.
+       After trim the Hall gain sits 3 % below the coil gain at tt and 4.7 %
+       at fast, +0.42 dB of flatness against the specification's 0.5 dB.
+     - medium
+     - The coil gain is read at 200 kHz and the Hall gain with the coil
+       active, so that V_OH cancels the field at the integrator as in
+       service.
+     - gain_typical, gain and the flatness rows.
+   * - Held in phase 1 the integrator forces the inverting stage output to
+       follow V_OH, so the split check of 0.5 V cannot trip, and 30 mV a side
+       passes a differential ccia error five times the 5 mV budget.
+     - medium
+     - The held bench holds the ccia's differential DC error within 5 mV and
+       judges the ripple integrator's differential output against its range.
+     - The held bench's DC-state check at every corner and temperature end,
+       with tests of both limits in either order and sign.
+   * - The transconductor bench holds V_OH with the coil servo, and decks that
+       hold the servo with settle low found no operating point at -40 C,
+       where the drawn block's one row is judged.
+     - medium
+     - The bench holds the servo in its settle-high state and reads its upper
+       -3 dB point against the gain at 200 kHz.
+     - bandwidth row of the coil_gm configuration at -40 C and 105 C.
+   * - The planned model fault, C0 entered 20 % large, moves K_H and R0 C0
+       together, and the trim brings K_L onto the new K_H, so the trimmed
+       response stays flat and no model row moves.
+     - medium
+     - The model fault must survive the trim, for example Rs' entered equal
+       to Rs, which leaves the field near f_spin uncancelled at the
+       integrator and cuts the notch back into the response.
+     - flatness rows of the model bench under that fault. The model is not
+       built yet and the fault stands on the pending list.

@@ -81,6 +81,52 @@ def test_two_point_case_through_the_bench(tmp_path):
     assert figures["held"] == pytest.approx(expected, rel=0.01)
 
 
+# Powers at 100 Hz: ccia pair flicker 16 and white 4, ccia gain resistor
+# flicker 9 and white 1, so 30 in all; at 1 MHz white noise alone, 5. Gain 200.
+KEPT_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+              "onoise_n.x1.xccia.xm1.nsg13_hv_nmos_flicker",
+              "onoise_n.x1.xccia.xm1.nsg13_hv_nmos_idid",
+              "onoise_n.x1.xccia.xr2p.nr1_body 1/f noise",
+              "onoise_n.x1.xccia.xr2p.nr1_body thermal noise"]
+KEPT_ROWS = [[100.0, 30 ** 0.5 / 200, 30 ** 0.5, 4.0, 2.0, 3.0, 1.0],
+             [1e6, 5 ** 0.5 / 200, 5 ** 0.5, 0.0, 2.0, 0.0, 1.0]]
+
+
+def write_raw(path, names, rows):
+    lines = ["Title: kept flicker case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t" + "\n\t".join(f"{value:.9e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def band_noise(density_100, density_1m):
+    grid = np.logspace(2, 6, 2000)
+    density = np.interp(np.log10(grid), [2, 6], [density_100, density_1m])
+    return math.sqrt(np.trapezoid(density ** 2, grid))
+
+
+def test_kept_resistor_flicker_stays_in_the_estimate(tmp_path):
+    raw = write_raw(tmp_path / "kept.txt", KEPT_NAMES, KEPT_ROWS)
+    folder = case_folder(tmp_path, raw, raw)
+    kept = held.measure(folder, ["x1.xccia"], ["x1.xccia.xr2p"])
+    plain = held.measure(folder, ["x1.xccia"])
+    # kept: 4 + 9 + 1 = 14 at 100 Hz; plain: 4 + 1 = 5; 5 at 1 MHz in both
+    assert kept["spinning"] == pytest.approx(band_noise(14 ** 0.5 / 200, 5 ** 0.5 / 200), rel=0.01)
+    assert plain["spinning"] == pytest.approx(band_noise(5 ** 0.5 / 200, 5 ** 0.5 / 200), rel=0.01)
+    assert kept["kept_flicker"] == pytest.approx(band_noise(3 / 200, 0.0), rel=0.01)
+    assert plain["kept_flicker"] == 0.0
+
+
+def test_kept_device_without_flicker_fails(tmp_path):
+    raw = write_raw(tmp_path / "kept.txt", KEPT_NAMES, KEPT_ROWS)
+    with pytest.raises(MeasureError):
+        held.measure(case_folder(tmp_path, raw, raw), ["x1.xccia"], ["x1.xccia.xr9p"])
+
+
 # ------------------------------------------------------------------------------
 # Sources by instance
 # ------------------------------------------------------------------------------
@@ -115,7 +161,8 @@ def test_instance_of_a_generator(name, instance):
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_sources_are_listed_first(order):
     sources = [("xdut.xccia", 0.001), ("xdut.xgm", 0.027), ("xdut.xcomb", 0.01)][::order]
-    figures = {"spinning": 0.03, "held": 0.3, "with_flicker": 0.04, "instances": dict(sources)}
+    figures = {"spinning": 0.03, "held": 0.3, "with_flicker": 0.04, "kept_flicker": 0.002,
+               "instances": dict(sources)}
     lines = held.notes(figures)
     assert lines[-1].endswith("xdut.xgm 27.000, xdut.xcomb 10.000, xdut.xccia 1.000")
     assert all("=" not in line for line in lines)

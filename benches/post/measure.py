@@ -314,16 +314,20 @@ def instance_of(name, depth=2):
     return ".".join(levels[:depth]) if levels else path
 
 
-def in_chopped(name, chopped):
+def in_chopped(name, chopped, kept=()):
+    """Chopped instances that hold a generator, none where kept holds it."""
     path = generator_path(name)
+    if any(path.startswith(f"{device}.") for device in kept):
+        return []
     return [instance for instance in chopped if path.startswith(f"{instance}.")]
 
 
-def white_floor_output(names, table, chopped):
+def white_floor_output(names, table, chopped, kept=()):
     """Output noise density with the flicker parts of chopped instances removed.
 
     chopped holds instance paths such as x1.xccia; a generator belongs to one
-    when its path continues the instance path with a dot.
+    when its path continues the instance path with a dot. Devices in kept lie
+    inside a chopped instance but outside its choppers, so their flicker stays.
     """
     if "frequency" not in names or "onoise_spectrum" not in names:
         raise MeasureError("noise data lacks frequency or onoise_spectrum")
@@ -332,7 +336,7 @@ def white_floor_output(names, table, chopped):
     for column, name in enumerate(names):
         if not (name.startswith("onoise_") and is_flicker(name)):
             continue
-        owners = in_chopped(name, chopped)
+        owners = in_chopped(name, chopped, kept)
         if owners:
             total = total - table[:, column] ** 2
             found.update(owners)
@@ -354,10 +358,25 @@ def noise_gain(names, table):
     return output / referred
 
 
-def white_floor_noise(names, table, chopped, low_hz, high_hz):
+def white_floor_noise(names, table, chopped, low_hz, high_hz, kept=()):
     """Input-referred rms with the flicker of chopped instances removed."""
-    frequency, output = white_floor_output(names, table, chopped)
+    frequency, output = white_floor_output(names, table, chopped, kept)
     return integrated_input_noise(frequency, output, noise_gain(names, table), low_hz, high_hz)
+
+
+def flicker_noise(names, table, devices, low_hz, high_hz):
+    """Input-referred rms of the flicker generators of the named devices."""
+    frequency = table[:, names.index("frequency")] if "frequency" in names else None
+    gain = noise_gain(names, table)
+    power = np.zeros(len(table))
+    for device in devices:
+        columns = [column for column, name in enumerate(names)
+                   if name.startswith("onoise_") and is_flicker(name)
+                   and generator_path(name).startswith(f"{device}.")]
+        if not columns:
+            raise MeasureError(f"no flicker generator found under {device}")
+        power = power + np.sum(table[:, columns] ** 2, axis=1)
+    return integrated_input_noise(frequency, np.sqrt(power), gain, low_hz, high_hz)
 
 
 def noise_generators(names, table, tolerance=1e-3):
@@ -386,14 +405,14 @@ def noise_generators(names, table, tolerance=1e-3):
     return generators
 
 
-def noise_by_instance(names, table, chopped, low_hz, high_hz):
+def noise_by_instance(names, table, chopped, low_hz, high_hz, kept=()):
     """Input-referred rms of each instance, with the flicker of chopped ones removed."""
     gain = noise_gain(names, table)
     frequency = table[:, names.index("frequency")]
     powers = {}
     for column in noise_generators(names, table):
         name = names[column]
-        if is_flicker(name) and in_chopped(name, chopped):
+        if is_flicker(name) and in_chopped(name, chopped, kept):
             continue
         instance = instance_of(name)
         powers[instance] = powers.get(instance, 0.0) + table[:, column] ** 2
