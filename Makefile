@@ -8,9 +8,9 @@ RTL     := rtl/sequencer.sv
 VVP     := build/rtl/sequencer_clock.vvp
 BENCH   := benches/models/sequencer_clock.sv
 
-.PHONY: all rtl synth test measure signoff channel ripple-field pending clean
+.PHONY: all rtl synth layout test measure signoff channel ripple-field crossed pending clean
 
-all: rtl synth
+all: rtl synth layout
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -31,6 +31,19 @@ build/rtl/sequencer_synth.json: $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top sequencer; check -assert; write_json $@"
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS          := build/layout/coil_gm.gds
+
+layout: $(GDS)
+
+# the drawn coil_gm and its picture layout/coil_gm.png
+$(GDS): layout/coil_gm.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/coil_gm.py
+
+# ------------------------------------------------------------------------------
 # Verification
 # ------------------------------------------------------------------------------
 
@@ -41,6 +54,7 @@ measure:
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/coil_gm.toml
 
 # the whole channel spinning at typical
 channel: all

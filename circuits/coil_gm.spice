@@ -89,11 +89,4 @@ XMCP2   voh_p   gp2     y2      vdd     sg13_hv_pmos w=80u l=1u ng=8 as=23.2p ad
 XMAP2   gp2     y2      vdd     vdd     sg13_hv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMLP2   gp2     ibias   vss     vss     sg13_hv_nmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XCWP    voh_p   vss     cparasitic c=50f
-XCWN    voh_n   vss     cparasitic c=50f
-
 .ends coil_gm
