@@ -261,7 +261,9 @@ def check_held_state(values, vdd):
     integrator = abs(values["integrator_output"])
     allowed = INTEGRATOR_SHARE * integrator_range(vdd)
     servo = abs(values["servo_error"])
-    notes = [f"note: held operating point, ccia input to output {ccia * 1e3:.3f} mV on the "
+    notes = [f"note: held operating point, ccia input to output "
+             f"{values['ccia_error_p'] * 1e3:.3f} mV on the p side, "
+             f"{values['ccia_error_n'] * 1e3:.3f} mV on the n side, {ccia * 1e3:.3f} mV on the "
              f"worse side and {differential * 1e3:.3f} mV differential, ripple integrator "
              f"output {integrator * 1e3:.2f} mV differential of {allowed * 1e3:.0f} mV allowed, "
              f"servo integrator input {servo * 1e3:.3f} mV, inverting stage split "

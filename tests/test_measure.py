@@ -498,7 +498,8 @@ def test_printed_values_file_missing_fails(tmp_path):
 def test_held_state_within_limits_gives_the_worst_side(first, second):
     values = dict(HELD_OK, ccia_error_p=first, ccia_error_n=second)
     notes = channel_deck.check_held_state(values, VDD)
-    assert "ccia input to output 2.000 mV on the worse side and 3.000 mV differential" in notes[0]
+    assert (f"ccia input to output {first * 1e3:.3f} mV on the p side, {second * 1e3:.3f} mV on "
+            "the n side, 2.000 mV on the worse side and 3.000 mV differential") in notes[0]
     assert "ripple integrator output 20.00 mV differential of 1100 mV allowed" in notes[0]
     assert "servo integrator input 0.400 mV" in notes[0]
     assert "inverting stage split 12.00 mV" in notes[0]
