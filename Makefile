@@ -64,6 +64,10 @@ channel: all
 ripple-field: all
 	signoff sim $(CONFIG) channel --corner tt --at field_mt=5
 
+# block benches at the crossed corners, outside sign-off
+crossed: all
+	signoff sim benches/crossed.toml servo stab_ccia stab_inverting stab_integrator stab_combiner stab_servo trim startup
+
 pending:
 	@cat signoff/pending
 

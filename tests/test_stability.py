@@ -30,7 +30,17 @@ def write_response(path, values):
     path.write_text("\n".join(rows) + "\n")
 
 
-def run(folder, *required):
+NEWTON_LOG = "Circuit: stab\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+STEPPING_LOG = NEWTON_LOG + "Note: Starting dynamic gmin stepping\n"
+TRANSIENT_LOG = STEPPING_LOG + ("Warning: Dynamic gmin stepping failed\n"
+                                "Note: Starting source stepping\n"
+                                "Warning: source stepping failed\n"
+                                "Note: Transient op started\n")
+
+
+def run(folder, *required, log=NEWTON_LOG):
+    if log is not None:
+        (folder / "run.log").write_text(log)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, SCRIPT, *required], env=environment,
                           capture_output=True, text=True)
@@ -39,6 +49,8 @@ def run(folder, *required):
 def figures(output):
     values = {}
     for line in output.splitlines():
+        if line.startswith("note:"):
+            continue
         name, value = line.split("=")
         values[name.strip()] = float(value)
     return values
@@ -101,3 +113,32 @@ def test_a_named_mode_file_must_be_there(tmp_path):
     assert result.returncode != 0
     assert "loop_cm_fast.txt" in result.stderr
     assert "pm_dm_deg" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("log, method", [(NEWTON_LOG, "Newton"),
+                                         (STEPPING_LOG, "dynamic gmin stepping, ending")])
+def test_a_newton_operating_point_is_noted(tmp_path, log, method):
+    write_response(tmp_path / "loop.txt", GOOD)
+    result = run(tmp_path, log=log)
+    assert result.returncode == 0, result.stderr
+    assert f"note: operating point by {method}" in result.stdout
+    assert figures(result.stdout)["pm_deg"] == pytest.approx(90, abs=0.5)
+
+
+def test_a_pseudo_transient_operating_point_fails(tmp_path):
+    write_response(tmp_path / "loop.txt", GOOD)
+    result = run(tmp_path, log=TRANSIENT_LOG)
+    assert result.returncode != 0
+    assert "pm_deg" not in result.stdout
+
+
+def test_a_missing_log_fails(tmp_path):
+    write_response(tmp_path / "loop.txt", GOOD)
+    result = run(tmp_path, log=None)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
+

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, fail, phase_margin, read_response
+from measure import MeasureError, fail, phase_margin, read_response, solution_method
 
 
 def least_margin(files):
@@ -27,6 +27,11 @@ def main():
     if not any(groups.values()):
         fail(f"no loop gain files in {folder}")
     try:
+        # a margin about a pseudo-transient's end point is not a margin
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: missing")
+        print(f"note: operating point by {solution_method(log.read_text())}")
         for figure, files in groups.items():
             if files:
                 print(f"{figure} = {least_margin(files):.2f}")
