@@ -90,6 +90,7 @@ def test_worst_file_is_reported_in_both_orders(tmp_path):
     poor = tmp_path / "loop_dm_reset.txt"
     write_response(good, FREQUENCY, unity / S)
     write_response(poor, FREQUENCY, unity / S / (1 + S / unity))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     script = ROOT / "benches" / "post" / "stability.py"
     first = subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True)
