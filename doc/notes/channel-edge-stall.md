@@ -12,7 +12,7 @@ Runs of the committed channel and step benches (copies of their decks, one ngspi
 The sign-off run of `.ci/run` on e9a4765 stopped at the same three points. The channel at tt, slow and fast, samples 1, 2, 3 and 5, the step bench at tt and the Hall-gain transients at slow and fast ran through. Sample 4 stopped at the same point with `itl4=100`. With the largest step cut from 1 us to 0.5 us sample 4 ran through (offset 3.64 uT, ripple 11.07 uT), but sample 2, which had run through with 1 us, stopped at 172.8 us in the same transistor, so that change was not kept.
 
 ## Cause
-Not found. Each stop lies where the bias phase or the supply ramp moves the hall_bias output ihall fast, and Newton fails in the VBIC model with the step already at its minimum. A likely path, not checked yet, is the gate-drain capacitance of the 279 um DAC base device XMbase, which couples a step of ihall into the branch gate pg that feeds XQ1's branch.
+Partly found. The hall_bias transistor is the element with the tightest convergence test in the channel, so it is named whenever Newton fails near it, whatever the cause. With a 500 uA current source in place of the whole hall_bias, the channel at ff, 3.6 V, -40 C still stopped at a demod edge (0.719633 ms) and the slow corner with code 46 still stopped in the supply ramp (6.154 us), both at xphase.xdrive.xsense1.net1 in the sense1 phase driver of the bench's sequencer model. The hall_bias did add stops of its own: the npn13G2 at a bias edge at ff, -40 C, and its start-up inverter at 3.03 us of the supply ramp at fast with code 103 (note "hall_bias: channel transients stopped at phase edges and in the supply ramp").
 
 ## Fix
-Not made yet. The next step is to hold pg against such kicks, for example with a cmim decoupling capacitor from pg to vdd or a cascode on the DAC outputs, which also keeps the phase switching out of the reference current, and to run every corner and sample again. Until then the mismatch rows and the step bench's corner rows stand on the pending list.
+Not made yet. A first repair of the hall_bias (a cascoded DAC output, a decoupled pg, a pnpMPA core, an ihall clamp and a loaded start-up node, same note) let the channel deck of 749dfad run through on sample 4 at tt and at fast with code 103, but it still stopped at ff, 3.6 V, -40 C in the supply ramp (3.777 us, named at XQ1) and at slow with code 46 in the sense1 phase driver (6.106 us), and the channel bench at slow then stopped at a demod edge (0.769633 ms, XQ1) that the committed block passes. It was not adopted. At reltol 1e-3 the channel still stops in the supply ramp at tt and slow, at tt with the current source in place of the hall_bias too. The stop at slow with code 46 and a demod-edge stop at ff, -40 C were met with the current source as well, so they lie in the phase drivers and level shifters, which is the next place to look. Until then the mismatch rows and the step bench's corner rows stay on the pending list.
