@@ -138,19 +138,27 @@ kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool and must be
 installed. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
-Build the views and run the whole channel spinning at typical, with its five
-mismatch samples alongside:
+Build the views (the sequencer for d_cosim, its synthesis check and the
+coil_gm layout) and run the whole channel spinning at typical:
 
     make channel
 
 Each run takes about 15 minutes of CPU (section 5). After reset is released
 the sequencer holds settle for 4 spinning periods and the fast mode of the
-ripple loop for 4 more, so the output is valid 0.8 ms after reset, and the offset window runs
-from 0.82 ms to 1.62 ms.
+ripple loop for 4 more, up to 0.796 ms, so the output is valid 0.8 ms after
+reset, and the offset window runs from 0.82 ms to 1.62 ms.
 
 Run the measurement tests and the sign-off of every configuration:
 
     make test
+
+These targets are outside CI, and their results are recorded in section 2.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | `layout/coil_gm.py` in KLayout, which writes `build/layout/coil_gm.gds` and the picture `layout/coil_gm.png` |
+| `make ripple-field` | the channel bench at tt leaving reset with 5 mT present |
+| `make crossed` | each block's shortest bench at the crossed corners of section 2 |
 
 `signoff/pending` lists every row that is not met yet and every part that is
 not built yet, each with its reason. CI prints it after the sign-off.
@@ -175,43 +183,67 @@ because edges met after a long step stalled the solver (notes "sequencer: time
 reversal in d_cosim with the clock inside Icarus" and "sequencer: phase edges
 met after a long step").
 
-The step bench takes the coil path's gain from .ac at the operating point with
-settle high, where every node has a DC path, after a 2 ms settle run from the
-supply ramp. The coil path does not see the ccia's DC state. The Hall path's
-gain comes from a spinning transient with the coil silent, at +2 mT over one
-period after the fast mode and at -2 mT over one period 0.6 ms after the
-reversal. The trim code then makes the Hall gain equal to the coil gain, and a
-second transient at that code applies the 1 mT step a quarter period into a
-phase, then +5 mT and -5 mT.
+The step bench takes the coil path's gain from .ac at 200 kHz at the
+operating point with settle high, where every node has a DC path, after a
+2 ms settle run from the supply ramp. With settle high the servo is a fast PI
+loop that shunts part of the coil current at lower frequencies, and the coil
+path does not see the ccia's DC state. The Hall path's gain comes from a
+spinning transient with the coil active, so that V_OH cancels the field at the
+ripple integrator as in service, at +2 mT over one period one period into the
+slow mode and at -2 mT over one period 0.6 ms after the reversal. The trim
+code then makes the Hall gain equal to the coil gain, and a second transient
+at that code applies the 1 mT step a quarter period into a phase, then +5 mT
+and -5 mT.
 
-The held benches (bandwidth and noise) hold
-the switches in phase 1 and the ripple loop closed in phase 1 for the same
-reason. With settle low the ccia's virtual grounds and the servo integrator's
+The held bench holds the switches in phase 1 and the ripple loop closed in
+phase 1 for the same reason, and gives bandwidth and noise from one settle
+run. With settle low the ccia's virtual grounds and the servo integrator's
 input have no DC path but their pseudo-resistors, so their DC level is set by
 pA over time constants of up to a second, and a short pseudo-transient never
 reaches it. `benches/channel_deck.py` therefore finds the held operating point
 in ngspice runs of its own. The first settles the channel for 0.3 s from the
 supplies ramped from zero in 10 us, with settle high for its first 1 ms. Where
 that stops, it falls back to a short pseudo-transient start with 10 ns, then
-2 ns steps, and last to the supplies ramped in 3 us, which the bandwidth run at
-slow, -40 C needed. The end state of the settle run is the DC state that is
-judged. The next seeds every node with that end state and
-finds the operating point with settle low, with a DC-only hold (100 MOhm in
-series with 1e12 H) from each of the three pseudo-resistor nodes to the other
-end of its element, without which Newton does not converge. It tries three
-ways in turn: Newton followed by ngspice's gmin and source stepping; the
-stepping alone from the seeds; and the first again with 1e-12 S from every
-node to ground (gshunt). Each of these ends in a Newton solution; ngspice's
-last fallback, a pseudo-transient, does not and is refused. An operating point
-that lies more than 50 mV from the settled state on a main node of the
-channel is another DC state and is refused too. The analysis then runs with
-the first way that gave one. A held run fails when no way gives an operating
-point, when a ccia virtual ground sits more than 30 mV from its output, when
-the inverting stage is split by more than 0.5 V, or when the servo
-integrator's input sits more than 30 mV from its tap at the end of the settle
-run. Each held run prints these figures, the way used and why the others were
-not, the shift of the operating point from the settled state and the hold
-currents as notes.
+2 ns steps, and last to the supplies ramped in 3 us. The end state of the
+settle run is the DC state that is judged. The next run seeds every node with
+that end state and finds the operating point with settle low, with a DC-only
+hold (100 MOhm in series with 1e12 H) from each of the three pseudo-resistor
+nodes to the other end of its element, without which Newton does not
+converge. It tries three ways in turn: Newton followed by ngspice's gmin and
+source stepping, the stepping alone from the seeds, and the first again with
+1e-12 S from every node to ground (gshunt). Each of these ends in a Newton
+solution. ngspice's last fallback, a pseudo-transient, does not and is
+refused. An operating point that lies more than 50 mV from the settled state
+on a main node of the channel is another DC state and is refused too. The
+analysis then runs with the first way that gave one.
+
+The held run fails at the end of the settle run beyond these limits.
+
+| Figure | Limit |
+|---|---|
+| each ccia virtual ground against its output | 30 mV |
+| ccia input-to-output error, differential | 5 mV |
+| ripple integrator output, differential | half its range of vdd - 0.8 V |
+| servo integrator input against its tap | 30 mV |
+
+Held in phase 1, the integrator sets the inverting stage to follow V_OH at
+DC, so the inverting stage split is printed but not judged. Each held run
+also prints the way used and why the others were not, the shift of the
+operating point from the settled state and the hold currents as notes.
+
+The noise estimate reads the chopped stages at their white floor and weights
+each source by its transfer in spinning operation (section 2). The gain
+resistors of the inverting stage and the ripple loop's Rc lie outside the
+choppers and carry baseband signal, so their flicker noise stays in the
+estimate.
+
+The transconductor bench of `signoff/coil_gm.toml` loads coil_gm with C_AC
+and the combiner's virtual ground, and holds V_OH with the coil servo in its
+settle-high state. Newton does not find its operating point from ngspice's own
+start at -40 C, so it runs a 3 ms settle transient and seeds Newton from its
+end state (note "Coil transconductor: operating point of the transconductor
+bench"). It fails when V_OH sits more than 50 mV from the servo's target, and
+reads the upper -3 dB point against the gain at 200 kHz.
 
 ## 5 CPU time
 
