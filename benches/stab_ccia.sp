@@ -40,7 +40,7 @@ Xsw    0 ihall hall_a hall_b hall_c hall_d vdd 0 vdd 0 in_p in_n spin_switch
 * Device under test and load
 * ------------------------------------------------------------------------------
 
-Xd     vdd 0 ib_ccia vcm in_p in_n out_p out_n rst rst_b ccia
+Xd     vdd 0 ib_ccia vcm in_p in_n out_p out_n rst rst_b 0 vdd ccia
 .param settle = 0
 Vrst   rst    0      {settle*vdd}
 Vrstb  rst_b  0      {(1-settle)*vdd}
@@ -81,7 +81,7 @@ Vr2    rr2    0      dc {vdd/2}
 .nodeset v(xd.x1p)={vdd-0.86} v(xd.x1n)={vdd-0.86} v(xd.lp)={vdd-0.49} v(xd.ln)={vdd-0.49}
 .nodeset v(xd.pl)={vdd-1.09} v(xd.pr)={vdd-1.09} v(xd.ap)={vdd/2} v(xd.an)={vdd/2}
 .nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(xd.cm)={vdd/2} v(xd.ct)={vdd/2-1.02}
-.nodeset v(xd.vpr)={vdd/2-0.42} v(xd.mrp)={vdd/2} v(xd.mrn)={vdd/2}
+.nodeset v(xd.vpr)={vdd/2-0.42} v(xd.mrp)={vdd/2} v(xd.mrn)={vdd/2} v(xd.vpf)={vdd}
 
 * From the seeds, Newton takes a few hundred iterations to settle the
 * pseudo-resistor nodes. With the default limit of 100 ngspice falls back to a

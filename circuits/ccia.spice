@@ -2,7 +2,7 @@
 * ccia.spice    capacitively coupled Hall amplifier, gain 100
 * ==============================================================================
 
-.subckt ccia vdd vss ibias vcm in_p in_n out_p out_n rst rst_b
+.subckt ccia vdd vss ibias vcm in_p in_n out_p out_n rst rst_b fast fast_b
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -142,6 +142,23 @@ XMrn2  out_n  vpr    mrn    out_n sg13_hv_pmos w=0.5u  l=17u   ng=1  as=0.145p a
 XMrr   vpr    vpr    vcm    vcm  sg13_hv_pmos w=60u    l=0.5u  ng=6  as=17.4p ad=17.4p ps=120.6u pd=120.6u
 XMrs   vpr    ibias  vss    vss  sg13_hv_nmos w=0.5u   l=40u   ng=1  as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XCpr   vpr    vss    cap_cmim w=26u l=26u
+
+* Fast-mode pairs, about nine times the pair's conductance at vpr. While fast
+* is high their gates join vpr, so the DC level kept from the reset release
+* decays with R Cf of about 0.12 ms before the slow mode; otherwise they are off
+* at vdd. An extra replica current would lower vpr as well, but it comes from
+* vcm through the 250 kOhm of its divider. The middle nodes are shared with the
+* pair, because their own would float between two off devices and stop Newton
+* at the cold corners.
+XMqp1  vgp    vpf    mrp    out_p sg13_hv_pmos w=0.5u  l=2.5u  ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+XMqp2  out_p  vpf    mrp    out_p sg13_hv_pmos w=0.5u  l=2.5u  ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+XMqn1  vgn    vpf    mrn    out_n sg13_hv_pmos w=0.5u  l=2.5u  ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+XMqn2  out_n  vpf    mrn    out_n sg13_hv_pmos w=0.5u  l=2.5u  ng=1  as=0.145p ad=0.145p ps=1.58u  pd=1.58u
+
+* The pass device is a pmos in its own well at vpf. An nmos there, off with
+* vpf at vdd, kept Newton from the stage's operating point at slow, -40 C.
+XMfs   vpf    fast_b vpr    vpf  sg13_hv_pmos w=1u     l=0.45u ng=1  as=0.29p ad=0.29p ps=2.58u  pd=2.58u
+XMfp   vpf    fast   vdd    vdd  sg13_hv_pmos w=1u     l=0.45u ng=1  as=0.29p ad=0.29p ps=2.58u  pd=2.58u
 
 * ------------------------------------------------------------------------------
 * Reset switches

@@ -31,7 +31,7 @@ Xls_f    vdd vss vddl fast    f f_b level_shifter
 * ------------------------------------------------------------------------------
 
 Xspin    vss ihall hall_a hall_b hall_c hall_d b1 b2 s1 s2 sw_p sw_n spin_switch
-Xccia    vdd vss ib_ccia vcm sw_p sw_n amp_p amp_n rst rst_b ccia
+Xccia    vdd vss ib_ccia vcm sw_p sw_n amp_p amp_n rst rst_b f f_b ccia
 Xdemod   amp_p amp_n dem_p dem_n d1 d1_b d2 d2_b demodulator
 Xinv     vdd vss ib_inv vcm dem_p dem_n sum_p sum_n inv_p inv_n d1 d1_b d2 d2_b inverting_stage
 * V_OH and the inverting stage output carry the field with the same sign, so

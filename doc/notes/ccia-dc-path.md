@@ -70,3 +70,40 @@ The deck needs four things that are easy to miss.
 4. At fast, -40 C Newton from the nodesets needed more than 1000 iterations, so the polish sets itl1 to 10000.
 
 stab_ccia had the same difficulty at slow. Its seeds for the tail and the common-mode tail were fixed voltages, 0.19 V and 0.24 V off at slow, -40 C, and with them ngspice fell back to the pseudo-transient in both settle states at slow, -40 C and with settle low at slow, 105 C. The earlier slow margins were therefore taken about points that were not operating points. Those two seeds now follow vdd/2, the vpr seed moves to the new replica's level, and itl1 is 1000. Every stab_ccia run of section 2 converged by Newton. With the corrected tail seeds the previous cell gives 60.61 and 59.03 degrees at slow, -40 C with settle high, close to the 60.17 and 58.23 reported before.
+
+## 5 Fast mode
+
+After reset the ccia output keeps a DC level from the instant at which settle falls, which would otherwise decay with the R Cf of 1.1 ms (note "ripple_loop: ripple after the fast mode with a field present"). While fast is high, a second pair on each side, 0.5u/2.5u in series with the same well and middle node as the pair beside it, raises the conductance about nine times. Its gates (vpf) are joined to vpr by a pmos switch in its own well, gated by fast_b, and pulled to vdd by a pmos gated by fast otherwise. vpr keeps its replica current, so vcm is not loaded, and the step of vpf when fast falls reaches the virtual grounds as common mode only.
+
+The ports of the stage are listed below.
+
+| Port | Use |
+|---|---|
+| rst, rst_b | reset switches, closed while settle is high |
+| fast, fast_b | fast-mode pairs, on while fast is high |
+
+In a standalone op at tt, 27 C (the pairs and replica alone, ends 25 mV above vcm) the pair came to 4.44 GOhm, and with the fast-mode pair beside it and its gates at vpr to 0.48 GOhm. In the channel with 5 mT present the ccia output decayed over a half period of the fast mode with a time constant of about 0.11 ms, read from the waveforms of the ripple-field run in the note above.
+
+With fast low the fast-mode devices are off with their gates at vdd, and the stage is the cell of sections 1 and 2. The stab_ccia runs (`signoff sim signoff/coilsense.toml stab_ccia --corner tt,slow,fast`, fast tied low) gave these margins, all 48 analyses with their operating point by Newton.
+
+| Corner | Temp | Differential, settle low | Differential, settle high | Common mode, settle low | Common mode, settle high |
+|---|---|---|---|---|---|
+| tt | -40 C | 92.61 deg | 62.01 deg | 66.92 deg | 55.74 deg |
+| tt | 105 C | 92.72 deg | 61.72 deg | 64.98 deg | 56.41 deg |
+| slow | -40 C | 92.52 deg | 61.52 deg | 69.16 deg | 57.89 deg |
+| slow | 105 C | 92.62 deg | 61.49 deg | 67.20 deg | 58.65 deg |
+| fast | -40 C | 92.69 deg | 61.99 deg | 64.02 deg | 53.35 deg |
+| fast | 105 C | 92.87 deg | 61.35 deg | 62.20 deg | 54.10 deg |
+
+The least margins, 61.35 degrees differential and 53.35 degrees in common mode, are within 0.05 degrees of those of section 2. The loops with fast high were not run on this bench.
+
+The held bench at slow, -40 C (`signoff sim signoff/coilsense.toml held --corner slow --at temp=-40`) gave no value with the fast-mode pairs: its settle run stopped at 6.166 us of the 10 us ramp in the hall_bias npn13G2 after 977 s of CPU, both pseudo-transients failed at their first point, and the 3 us ramp had not finished when the bench reached its 45 minutes. The held DC state was therefore read on the stab_ccia fixture instead, from a plain `op` of copies of its runs with settle low and fast low (scratch decks, not committed), without and with the fast-mode devices. Every `op` converged by Newton.
+
+| Corner | Temp | Cell | vgp - out_p | vgn - out_n | out_p - out_n |
+|---|---|---|---|---|---|
+| slow | -40 C | without | 0.29 mV | 0.26 mV | -0.03 mV |
+| slow | -40 C | with | 0.20 mV | 0.17 mV | -0.03 mV |
+| fast | 105 C | without | 0.16 mV | 0.14 mV | -0.03 mV |
+| fast | 105 C | with | 0.09 mV | 0.12 mV | 0.03 mV |
+
+These are within the solver's resolution of section 2, against limits of 30 mV and 5 mV. They do not replace the held bench, which settles the whole channel first.
