@@ -10,4 +10,4 @@ XCWP and XCWN are the estimated wire loads on V_OH, 50 fF each, written with the
 
 ## 3. Fix
 
-Not made in this change. The wire loads must leave circuits/coil_gm.spice when coil_gm is drawn, and that must land together with the layout key of coil_gm in signoff/coilsense.toml, so that the channel benches lose the estimate only when they gain the extracted wiring (24 fF on voh_p, 27 fF on voh_n). In a copy of the project with the two lines removed, `signoff run signoff/coil_gm.toml` passed every check (DRC, LVS with 42 devices and 8 ports matched, extraction, the bandwidth rows and the planted fault). Until then the configuration's lvs check, and the faults check that rests on it, fail.
+The two lines left circuits/coil_gm.spice, and `signoff run signoff/coil_gm.toml` then passed every check (DRC, LVS with 42 devices and 8 ports matched, extraction, the bandwidth rows and the planted fault). The channel benches first simulated the extraction in their place, which cost too much CPU (pending row coil_gm_extracted_in_channel), so they now simulate the schematic, and the channel's own V_OH wire load carries those 50 fF (90 fF a side in circuits/channel.spice).
