@@ -28,107 +28,136 @@ Each block is one hand-written SPICE subcircuit in `circuits/` on sg13_hv
 devices at 3.3 V, rppd and rhigh resistors and cap_cmim capacitors.
 `circuits/channel.spice` holds the instances only. The spinning-phase
 sequencer is synthesisable SystemVerilog in `rtl/sequencer.sv`. The Hall plate
-and the coil are bench models in `benches/models/`, outside the IP.
+and the coil are bench models in `benches/models/`, outside the IP. coil_gm
+is also drawn, by `layout/coil_gm.py` (section 6).
 
 ## 2 Results
 
-All figures are from the schematic netlists, since no layout is drawn yet,
-and come from the sign-off run of `.ci/run` on a clean clone of commit
-e9a4765 (its spec/values.csv and the command and post logs of each run). The
-commit after it changed only comments, documents and the Python that writes
-the settle decks, which it writes unchanged. Where a row also runs at -40 C
-and 105 C, the worse of the two is given. Rows that are not met or not
-measured yet are on the pending list.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of
+commit 880b14b (its spec/values.csv and the command and post logs of each
+run). The channel benches simulate the schematic netlists, coil_gm's
+included, and coil_gm's own configuration simulates its extraction
+(section 6). The commit after it changed only documents and the pending list.
+Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
+that are not met or not measured are on the pending list.
+
+The block rows are given in the following table.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| trim_low | at most -25 % | -25.53% | -25.52% | -25.54% | trim |
-| trim_high | at least 25 % | 25.14% | 25.13% | 25.15% | trim |
-| trim_step | at most 1 % | 0.3995% | 0.3993% | 0.3995% | trim |
-| bias_startup | at most 20 us | 8.96 us | 10.32 us | 7.845 us | startup |
-| servo_corner (105 C) | at most 50 Hz | 16.63 Hz | 11.57 Hz | 26.21 Hz | servo |
-| ccia_phase_margin | at least 45 deg | 61.76 | 61.52 | 61.4 | stab_ccia |
-| ccia_cm_phase_margin | at least 45 deg | 55.75 | 57.9 | 53.37 | stab_ccia |
-| inverting_phase_margin | at least 45 deg | 88.2 | 88.2 | 88.24 | stab_inverting |
+| trim_low | at most -25 % | -25.531 % | -25.521 % | -25.536 % | trim |
+| trim_high | at least 25 % | 25.141 % | 25.130 % | 25.148 % | trim |
+| trim_step | at most 1 % | 0.3995 % | 0.3993 % | 0.3995 % | trim |
+| bias_startup | at most 20 us | 8.96 us | 10.32 us | 7.85 us | startup |
+| servo_corner (105 C) | at most 50 Hz | 16.64 Hz | 11.58 Hz | 26.23 Hz | servo |
+| ccia_phase_margin | at least 45 deg | 61.72 | 61.49 | 61.35 | stab_ccia |
+| ccia_cm_phase_margin | at least 45 deg | 55.74 | 57.89 | 53.35 | stab_ccia |
+| inverting_phase_margin | at least 45 deg | 88.20 | 88.20 | 88.24 | stab_inverting |
 | inverting_cm_phase_margin | at least 45 deg | 80.48 | 81.68 | 78.75 | stab_inverting |
 | integrator_phase_margin (both modes) | at least 45 deg | 89.64 | 89.68 | 89.59 | stab_integrator |
 | integrator_cm_phase_margin (both modes) | at least 45 deg | 112.51 | 113.35 | 111.84 | stab_integrator |
-| combiner_phase_margin | at least 45 deg | 88.97 | 90.02 | 87.49 | stab_combiner |
-| combiner_cm_phase_margin | at least 45 deg | 67.53 | 70.29 | 64.13 | stab_combiner |
-| servo_phase_margin | at least 45 deg | 64.23 | 60.28 | 66.71 | stab_servo |
+| combiner_phase_margin | at least 45 deg | 89.02 | 90.07 | 87.53 | stab_combiner |
+| combiner_cm_phase_margin | at least 45 deg | 67.55 | 70.32 | 64.15 | stab_combiner |
+| servo_phase_margin | at least 45 deg | 75.41 | 66.42 | 83.07 | stab_servo |
 
-The stability rows of the ccia take the lower margin of settle low and settle
-high, for the ccia cell with the replica-biased DC path (below); each of its
-runs found the operating point by Newton. The servo and combiner margins are taken
-about the end of a 1 ms pseudo-transient, not a DC solution (pending rows
-stab_servo_operating_point and stab_combiner_operating_point).
+Every stability run reached its operating point by Newton or by stepping
+that completed, and the stability script refuses a pseudo-transient one.
+stab_servo and stab_combiner seed every node of the coil path from a settle
+run of their own (note "stab_servo and stab_combiner: operating point seeded
+from a settle run").
 
-The whole-channel rows come from the same sign-off run.
+The whole-channel rows are given in the following table.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| supply_current (tt) | at most 5.5 mA | 2.10 mA | 1.58 mA | 2.93 mA | channel |
-| offset | -150 to 150 uT | -2.05 uT | -1.48 uT | -2.45 uT | channel |
-| ripple | at most 100 uT | 1.09 uT | 0.72 uT | 1.52 uT | channel |
-| gain_typical (tt) and gain | 190 to 210 V/T at tt, 140 to 260 V/T | 194.79 V/T | no value | no value | step |
-| step_settle | at most 1 us | 0.136 us | no value | no value | step |
+| supply_current (tt) | at most 5.5 mA | 2.098 mA | 1.583 mA | 2.933 mA | channel |
+| offset | -150 to 150 uT | -1.87 uT | -1.38 uT | -2.21 uT | channel |
+| ripple | at most 100 uT | 0.37 uT | 0.21 uT | 0.70 uT | channel |
+| gain_typical (tt) and gain | 190 to 210 V/T at tt, 140 to 260 V/T | 197.02 V/T | no value | 237.47 V/T | step |
+| step_settle | at most 1 us | 0.138 us | no value | 0.137 us | step |
 
-On the five mismatch samples at tt the offset was 2.09, -17.84, -28.71 and
--39.16 uT and the ripple 12.75, 12.34, 6.77 and 6.56 uT (samples 1, 2, 3 and
-5). Sample 4 and the step transients at slow and fast stopped with "timestep
-too small" in the hall_bias bandgap (note "channel: transients stopped at a
-phase edge in the hall_bias bandgap"), so those values are missing and stand
-on the pending list. The step bench's notes give trim codes of 70 at tt, 46 at
-slow and 103 at fast,
-with coil path gains of 197.14, 165.52 and 236.33 V/T and Hall path gains at
-code 64 of 192.51, 178.15 and 204.69 V/T. The 1 mT step settled at 194.97 mV
-at tt, and V_OH reached at most 0.255 V differential over the
-+5 mT and -5 mT levels.
+On the five mismatch samples at tt the offset was -4.98, 0.94, -4.08, -1.84
+and -27.60 uT and the ripple 0.71, 12.18, 1.24, 5.64 and 23.80 uT. Every
+sample ran to its end. The step transient at slow stopped with "timestep too
+small" at 0.2696 ms, at a demod edge, named at the hall_bias bandgap
+transistor, so gain and step_settle have no value there (note "channel:
+transients stopped at a phase edge in the hall_bias bandgap"). The trim codes
+were 74 at tt, 49 at slow and 107 at fast, with coil path gains at 200 kHz
+of 197.15, 165.45 and 236.66 V/T and Hall path gains at code 64, read with
+the coil active, of 189.55, 176.07 and 201.77 V/T. The 1 mT step settled at
+197.35 mV at tt, and V_OH reached at most 0.310 V differential over the +5 mT
+and -5 mT levels (fast).
 
-Leaving reset with 5 mT present (`make ripple-field` on commit caf8c98, whose
-circuits and channel deck are these, tt) gave 189.85 uT of
-ripple in the window, against the specification's 100 uT, and 2.10 mA of
-supply current. The ripple fell to 52.5 uT in the last period of the fast
-mode, jumped to 415 uT when it ended and decayed to 85.2 uT by the last period
-of the window (note "ripple_loop: ripple after the fast mode with a field
-present"). The offset figure of that run is the field itself at code 64.
+The channel bench also prints the ripple of the first and last period of its
+window. These were 0.92 and 0.24 uT at tt, 0.43 and 0.12 uT at slow, and 2.23
+and 0.62 uT at fast. Leaving reset with 5 mT present (`make ripple-field`,
+tt, on the tree of commit 880b14b) gave 56.74 uT of ripple over the window,
+212.79 uT in its first period and 2.58 uT in its last. The ccia's fast-mode DC
+path clears the level that the field leaves in the ccia when settle falls,
+and what remains is the slow loop taking over from the fast one (note
+"ripple_loop: ripple after the fast mode with a field present").
 
-The held benches give these figures at each temperature end.
+The held bench gives these figures at each temperature end.
 
 | Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
 |---|---|---|---|---|---|---|---|
 | bandwidth | at least 1 MHz | 7.62 MHz | 7.48 MHz | 7.14 MHz | 7.03 MHz | 8.20 MHz | 8.00 MHz |
-| noise (estimate) | at most 60 uT rms | 27.26 uT | 44.32 uT | 30.01 uT | 47.06 uT | 24.57 uT | 41.44 uT |
-| settled ccia input to output (bandwidth run) | at most 30 mV | 0.28 mV | 0.17 mV | 0.07 mV | 0.20 mV | 0.13 mV | 0.08 mV |
-| settled inverting stage split (bandwidth run) | at most 0.5 V | 10.7 mV | 11.3 mV | 7.6 mV | 8.2 mV | 11.3 mV | 12.3 mV |
+| noise (estimate) | at most 60 uT rms | 27.28 uT | 43.91 uT | 30.03 uT | 47.10 uT | 24.59 uT | 41.48 uT |
+| ccia error, worse side | at most 30 mV | 0.115 mV | 0.152 mV | 0.111 mV | 0.221 mV | 0.093 mV | 0.087 mV |
+| ccia error, differential | at most 5 mV | 0.032 mV | 0.032 mV | 0.079 mV | 0.029 mV | 0.042 mV | 0.046 mV |
+| ripple integrator output, differential | half its range | 6.05 mV | 10.92 mV | 9.24 mV | 8.12 mV | 10.71 mV | 13.67 mV |
 
-The noise is an estimate from .noise with the switches held. Each source is
-weighted by its transfer in spinning operation: the ripple integrator's
-outputs are held at AC ground for the sweep, because spinning its choppers
-move baseband noise away from it. Held in phase 1 with the loop closed the
-same estimate gives 186.09 uT rms at tt, -40 C. The chopped stages' flicker
-generators are removed. That removal also takes out the flicker of the
-inverting stage's gain resistors and the ripple loop's Rc, which carry
-baseband signal outside the choppers, and their share has not been measured.
-The ccia's pseudo-resistor noise is kept at full weight, although spinning
-moves it to f_spin, so that share is pessimistic. The coil transconductor
-gives most of the figure (23.8 uT of 27.2 at tt, -40 C, the ccia 12.5 uT). At
-slow, 105 C the coil transconductor adds 40.9 uT and the ccia 22.0 uT.
+The bandwidth stretch row (3 MHz) was met everywhere and the noise stretch
+row (25 uT) only at fast, -40 C. The noise is an estimate from .noise with
+the switches held. Each source is weighted by its transfer in spinning
+operation: the ripple integrator's outputs are held at AC ground for the
+sweep, because spinning its choppers move baseband noise away from it. Held
+in phase 1 with the loop closed the same estimate gives 186.07 uT rms at tt,
+-40 C. The chopped stages' flicker generators are removed, except those of
+the inverting stage's gain resistors and the ripple loop's Rc, which carry
+baseband signal outside the choppers. Their flicker alone was 0.005 to
+0.009 uT rms at every corner and temperature, because it follows the DC
+current in them, which is near zero without a field. The ccia's
+pseudo-resistor noise is kept at full weight, although spinning moves it to
+f_spin, so that share is pessimistic. The coil transconductor gives most of
+the figure (23.84 uT of 27.28 at tt, -40 C, the ccia 12.48 uT, and 41.04 and
+22.03 uT at slow, 105 C).
 
-The held operating point is judged at the end of the settle run. The ccia's
-virtual grounds sat within 0.28 mV of their outputs at every corner and
-temperature (table above). The ccia's DC path is a replica-biased
-pseudo-resistor pair of about 4.5 GOhm with its wells at the outputs, and no
-junction on the virtual grounds carries bias (note "ccia DC path with settle
-low"). With the 240 fF Cf that puts the stage's high-pass corner at 149 Hz at
-tt, 27 C and between 95 Hz (fast, -40 C) and 223 Hz (fast, 105 C), so a 10 kHz
-square wave sags 4.6 % over each half period at tt and 2.9 % to 6.8 % over the
-corners. These corner figures come from an .ac of the stage alone on a
-standalone deck, which is not committed; they were not measured in the
-channel. At slow, 105 C Newton and ngspice's own stepping do not find the
-held operating point, and the bandwidth run used the stepping with 1e-12 S from
-every node to ground, which put 19.7 pA through each ccia DC hold, about 2 mV
-across it (section 4). At tt, 105 C dynamic gmin stepping found it.
+At tt and slow, 105 C Newton and ngspice's own stepping did not find the
+held operating point, and the run used the stepping with 1e-12 S from every
+node to ground, which put about 20 pA through each ccia DC hold, about 2 mV
+across it (section 4). At slow, -40 C the settle run started from the 3 us
+supply ramp after the other three starts had stopped.
+
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that
+the specification's ranges allow (`make crossed`, configuration
+`benches/crossed.toml`). The locked corners are unchanged. The block benches
+ran on commit 0cf8423 with the stab_servo and stab_combiner decks of e0b3f48,
+the ccia without its fast-mode pairs (off in normal operation) and coil_gm
+extracted; trim and startup ran on commit 8ed2f67.
+
+| Bench and figure | ss, 3.0 V, 105 C | ff, 3.0 V, 105 C | ff, 3.6 V, -40 C | tt, wcs passives | tt, bcs passives |
+|---|---|---|---|---|---|
+| trim low / high / step (%) | -25.521 / 25.131 / 0.3994 | -25.526 / 25.133 / 0.3995 | -25.534 / 25.146 / 0.3994 | -25.532 / 25.141 / 0.3994 | -25.529 / 25.140 / 0.3994 |
+| startup bias_us | 10.32 | 7.18 | 7.85 | 9.47 | 8.84 |
+| servo corner_hz | 11.58 | 27.18 | no value | 9.56 | 21.58 |
+| stab_ccia dm / cm (deg) | 61.52 / 58.66 | 60.74 / 54.63 | 62.03 / 53.37 | 62.31 / 57.30 | 60.43 / 53.99 |
+| stab_inverting dm / cm (deg) | 88.61 / 81.68 | 88.61 / 78.49 | 88.24 / 81.21 | 88.38 / 82.84 | 88.40 / 79.69 |
+| stab_integrator dm / cm (deg) | 89.68 / 119.09 | 89.59 / 116.77 | 89.70 / 111.84 | 89.73 / 116.77 | 89.65 / 114.84 |
+| stab_combiner dm / cm (deg) | 90.07 / 70.32 | 86.57 / 63.88 | 89.28 / 65.79 | 91.54 / 70.74 | 87.52 / 65.16 |
+| stab_servo (deg) | 75.40 | 84.36 | 83.07 | 76.73 | 82.23 |
+
+Two cases failed. The servo bench at ff, 3.6 V, -40 C fell back to the
+pseudo-transient and was refused, since its deck holds only the integrator's
+input, which is enough at 105 C, where its row is set (note "Coil servo:
+corner bench at -40 C"; a copy of the deck seeded as stab_servo gave Newton
+and 18.63 Hz there). The channel bench at ff, 3.6 V, -40 C
+(`signoff sim signoff/coilsense.toml channel --corner fast --at temp=-40
+--samples 0`, tree of commit 880b14b) stopped with "timestep too small" at
+1.06963 ms, named at the hall_bias bandgap transistor, as the step bench at
+slow did. Both stand on the pending list.
 
 ## 3 Use
 
@@ -250,33 +279,63 @@ reads the upper -3 dB point against the gain at 200 kHz.
 The long runs were timed by ngspice's own count (`rusage`) in the sign-off run
 of section 2, eight runs at a time on 8 cores. The channel and step benches
 print the CPU time and time points of their transients as notes, and the held
-benches those of their settle run.
+bench those of its settle run.
 
-| Run | tt | slow | fast | Mismatch samples 1, 2, 3, 5 |
+| Run | tt | slow | fast | Mismatch samples 1 to 5 |
 |---|---|---|---|---|
-| channel, 1.625 ms | 860 s, 35,294 points | 934 s, 35,655 points | 910 s, 33,644 points | 917 to 1,029 s, 34,996 to 35,584 points |
-| step, Hall-gain transient, 1.72 ms | 891 s, 37,420 points | stopped (see section 2) | stopped | |
-| step, step transient, 1.65 ms | 932 s, 35,875 points | stopped | stopped | |
+| channel, 1.625 ms | 1,172 s, 35,614 points | 1,231 s, 35,928 points | 1,128 s, 33,760 points | 808 to 1,101 s, 35,076 to 35,781 points |
+| step, Hall-gain transient, 1.72 ms | 1,091 s, 37,620 points | 1,115 s, 38,013 points | 1,085 s, 35,799 points | |
+| step, step transient, 1.65 ms | 1,055 s, 35,941 points | stopped at 0.27 ms (436 s) | 1,046 s, 34,276 points | |
+| held, settle run, -40 C | 703 s | 496 s (3 us ramp) | 1,105 s | |
+| held, settle run, 105 C | 232 s | 153 s | 331 s | |
 
-The slow corner's whole channel run sets the cap. It took 15.6 minutes of CPU,
-within signoff's default of 30 minutes a run but over the budget of 15
-minutes (pending row long_run_cpu). The step bench runs two such transients
-after its coil gain and sets its limit to 60 minutes. About 1,600 of the 1,900
-accepted time points of each spinning period are steps under 1 ns at the four
-clusters of phase edges, where the kit buffers and the level shifters switch.
-For comparison, 520 us of the channel at tt took 983 s and 46,724 points with
-the clock as an analog pulse, and 283 s and 8,969 points with the clock inside
-Icarus (note "channel: transient too slow for CI").
+The same channel run at tt took 758 s standalone on a lighter machine
+(`make ripple-field` before the ccia's fast-mode pairs), so part of the rise
+is the load of eight runs at once. The step bench at tt and fast took about
+37 minutes of CPU in all, over the aim of 30 at slow, and its transient at
+slow stops before it can show its own time.
 
-The settle runs of the held benches, for the start that went through, took
-these CPU times in the same run.
+Each run's elapsed time, from the times of the files in its run folder, adds
+up to 316 minutes for signoff/coilsense.toml (channel 141, step 98, held 71,
+the block benches 6) and 5 minutes for signoff/coil_gm.toml, against the
+budget of about 200. With eight runs sharing the 8 cores, elapsed time is
+close to CPU time. The spec group took 46.2 minutes and the whole of `.ci/run`
+47.9 minutes, over the aim of 45 (pending rows long_run_cpu and
+signoff_time). About 1,600 of the 1,900 accepted time points of each spinning
+period are steps under 1 ns at the four clusters of phase edges, where the
+kit buffers and the level shifters switch. The looser tolerances that would
+halve that stopped every channel run in the supply ramp (note "hall_bias:
+channel transients stopped at phase edges and in the supply ramp").
 
-| Bench | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
-|---|---|---|---|---|---|---|
-| bandwidth | 615 s | 216 s | 397 s | 164 s | 414 s | 312 s |
-| noise | 686 s | 238 s | 504 s | 196 s | 984 s | 365 s |
+## 6 Layout
 
-Starts that failed before it add their own time (at slow, -40 C three, at
-fast, -40 C two in the bandwidth run). The benches set signoff's limit to 45
-minutes a run. The whole sign-off took 47.8 minutes, over the aim of 45
-(pending row signoff_time).
+coil_gm is the one drawn block. `layout/coil_gm.py` places the kit's PCells
+with klayout.db and writes `build/layout/coil_gm.gds` and the picture
+`layout/coil_gm.png` (`make layout`). The input pair and each mirror are rows
+of common-centroid units with dummies at their ends, the pair's units each in
+a well tied to its own source, R_deg is an interdigitated rppd pair, and the
+1 MOhm input resistors are rppd strings. A vertical Metal3 channel beside the
+rows carries every net, and every port is labelled on metal in the top cell.
+
+`signoff/coil_gm.toml` signs the block off alone, with the extracted netlist
+(capacitance only) in the transconductor bench. In the sign-off run of
+section 2 it had no DRC error and its LVS matched 42 devices and 8 ports. The
+planted layout fault (`tests/faults/pair_centroid_swap.patch`, one unit of the
+pair entered as the other side's) was caught by LVS.
+
+The transconductor bench gave these -3 dB bandwidths before and after
+extraction. The schematic figures come from `signoff sim signoff/coil_gm.toml
+transconductor --schematic` on commit 8ed2f67 with the same
+block and bench, and the extracted ones from the sign-off run of section 2.
+
+| Corner | schematic -40 C | schematic 105 C | extracted -40 C | extracted 105 C |
+|---|---|---|---|---|
+| tt | 7.726 MHz | 7.481 MHz | 7.117 MHz | 6.860 MHz |
+| slow | 7.292 MHz | 7.072 MHz | 6.660 MHz | 6.425 MHz |
+| fast | 8.217 MHz | 7.912 MHz | 7.636 MHz | 7.320 MHz |
+
+The channel benches still simulate coil_gm's schematic, with its V_OH wiring
+estimated at 50 fF a side at the channel level, because the extraction splits
+every device into its drawn units and every resistor into its segments and
+made the channel's transients too slow for the sign-off (pending row
+coil_gm_extracted_in_channel).
