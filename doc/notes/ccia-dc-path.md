@@ -32,7 +32,7 @@ All of these are at the solver's resolution. Repeating the tt, 27 C polish from 
 
 With an extra 0.25 pA into vgp alone (same deck, tt, 27 C), vgp rose 1.19 mV above out_p and the differential output moved by -1.24 mV. The 5 mV budget of the output therefore now covers about 1 pA of leakage difference between the two sides.
 
-The high-pass corners come from an .ac of the stage from in_p/in_n to out_p/out_n, run from the same polished operating points. The 149 Hz at tt gives R Cf = 1.07 ms, and a 10 kHz square wave sags by 4.6 % over each 50 us half period. Over the corners the sag runs from 2.9 % (fast, -40 C) to 6.8 % (fast, 105 C). By hand, the pair's thermal noise adds about 1.8 nV/rtHz at 10 kHz referred to the input, against the stage's 17.4 nV/rtHz. This was not simulated.
+The high-pass corners come from an .ac of the stage from in_p/in_n to out_p/out_n, run from the same polished operating points. The 149 Hz at tt gives R Cf = 1.07 ms, and a 10 kHz square wave sags by 4.6 % over each 50 us half period. Over the corners the sag runs from 2.9 % (fast, -40 C) to 6.8 % (fast, 105 C). Estimated from its conductance, the pair's thermal noise adds about 1.8 nV/rtHz at 10 kHz referred to the input, against the stage's 17.4 nV/rtHz. This was not simulated.
 
 The stability runs (`signoff sim signoff/coilsense.toml stab_ccia`) gave these least margins, each the lower of settle low and settle high.
 

@@ -3,7 +3,7 @@
 ## Seen
 The sign-off run of e9a4765 lost 3 of 14 transients with "timestep too small", named at the bandgap transistor XQ1 (npn13G2) or at the plate next to ihall (note "channel: transients stopped at a phase edge in the hall_bias bandgap"). A reduced testbench of bias, hall_bias, spin_switch, the bias and sense level shifters and the plate model, with the bias phase changed every 50 us at tt, showed each make-before-break bias edge pulling ihall from 1.0 V to 0.25 V and back within a few ns. With the committed block that edge moved pg by 8.0 mV and bg_a by 2.0 mV.
 
-The channel deck of 749dfad was then run with changed versions of the block, rendered by hand as signoff renders it, with its own sequencer build and the coil_gm schematic, one ngspice each at reltol 1e-4. The results are listed in the table below (ideal stands for a 500 uA current source in place of the whole block).
+The channel deck of 749dfad was then run with changed versions of the block, rendered by a script in the same way as signoff renders it, with its own sequencer build and the coil_gm schematic, one ngspice each at reltol 1e-4. The results are listed in the table below (ideal stands for a 500 uA current source in place of the whole block).
 
 | Hall bias | Corner | Result |
 |---|---|---|
