@@ -8,9 +8,9 @@ RTL     := rtl/sequencer.sv
 VVP     := build/rtl/sequencer_clock.vvp
 BENCH   := benches/models/sequencer_clock.sv
 
-.PHONY: all rtl synth layout test measure signoff channel ripple-field crossed pending clean
+.PHONY: all rtl synth layout merged test measure signoff channel ripple-field crossed pending clean
 
-all: rtl synth layout
+all: rtl synth layout merged
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -36,12 +36,20 @@ build/rtl/sequencer_synth.json: $(RTL)
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS          := build/layout/coil_gm.gds
+MERGED       := build/merged/coil_gm.spice
 
 layout: $(GDS)
 
 # the drawn coil_gm and its picture layout/coil_gm.png
 $(GDS): layout/coil_gm.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/coil_gm.py
+
+merged: $(MERGED)
+
+# coil_gm as the channel benches simulate it, from Magic's extraction
+$(MERGED): $(GDS) layout/coil_gm_merge.py circuits/coil_gm.spice signoff/coil_gm.toml
+	signoff extract signoff/coil_gm.toml coil_gm
+	$(PYTHON) layout/coil_gm_merge.py build/extracted/coil_gm.spice $@
 
 # ------------------------------------------------------------------------------
 # Verification

@@ -64,9 +64,10 @@ XWinv_p  inv_p  vss cparasitic c=60f
 XWinv_n  inv_n  vss cparasitic c=60f
 XWsum_p  sum_p  vss cparasitic c=20f
 XWsum_n  sum_n  vss cparasitic c=20f
-* V_OH also carries 50 fF of coil_gm's own wiring (24 and 27 fF extracted)
-XWvoh_p  voh_p  vss cparasitic c=90f
-XWvoh_n  voh_n  vss cparasitic c=90f
+* coil_gm's own V_OH wiring is in its extraction, so only the runs to the
+* servo and the combiner are estimated here
+XWvoh_p  voh_p  vss cparasitic c=40f
+XWvoh_n  voh_n  vss cparasitic c=40f
 XWvohb_p vohb_p vss cparasitic c=40f
 XWvohb_n vohb_n vss cparasitic c=40f
 XWihall  ihall  vss cparasitic c=40f

@@ -665,7 +665,9 @@ def test_corner_script_names_the_operating_point_method(tmp_path):
 
 
 @pytest.mark.parametrize("log", [None, "Note: Transient op started\n"
-                                       "Note: Transient op finished successfully\n"])
+                                       "Note: Transient op finished successfully\n",
+                                 "Note: Starting dynamic gmin stepping\n"
+                                 "Warning: Dynamic gmin stepping failed\n"])
 def test_corner_script_fails_without_a_newton_operating_point(tmp_path, log):
     result = corner_case(tmp_path, log)
     assert result.returncode != 0

@@ -14,7 +14,16 @@ The sign-off run of `.ci/run` on e9a4765 stopped at the same three points. The c
 In the sign-off run of `.ci/run` on 880b14b (fast falling at cycle 68, the ccia's fast-mode pairs, the committed hall_bias) every channel run, all five mismatch samples included, and the step bench at tt and fast ran through, but the step transient at slow (trim code 49) stopped at 0.2696 ms, a demod edge, and the channel at ff, 3.6 V, -40 C (outside the sign-off) at 1.06963 ms, both named at xdut.xhbias.xq1. The stops move with any change of the netlist or the run.
 
 ## Cause
-Partly found. The hall_bias transistor is the element with the tightest convergence test in the channel, so it is named whenever Newton fails near it, whatever the cause. With a 500 uA current source in place of the whole hall_bias, the channel at ff, 3.6 V, -40 C still stopped at a demod edge (0.719633 ms) and the slow corner with code 46 still stopped in the supply ramp (6.154 us), both at xphase.xdrive.xsense1.net1 in the sense1 phase driver of the bench's sequencer model. The hall_bias did add stops of its own: the npn13G2 at a bias edge at ff, -40 C, and its start-up inverter at 3.03 us of the supply ramp at fast with code 103 (note "hall_bias: channel transients stopped at phase edges and in the supply ramp").
+Two causes found, and not every stop is explained. The hall_bias transistor has the tightest convergence test in the channel, so it is named whenever Newton fails near it, but the two known stops came from the level shifters that the phase drivers feed. A copy of the slow step transient saved from 0.2688 ms showed the last accepted point 2.1 ns after the demod edge, before the kit buffers switched, and the failing steps went down to ngspice's minimum of 1e-17 s. The same stop then became deterministic with sharper dac_bridge edges, without the ahead bridge, or with timed pulse sources, always at the first step after a bias edge, and a deck of the phase drivers and level shifters alone reproduced it. In that deck the trigger was the hv pmos at l=5u in the delay lines of level_shifter_mbb and level_shifter_bbm (note "level_shifter: long pmos in the delay lines stopped Newton at phase edges"). A second fault lay in the supply ramp, where five of the eight level shifters came up against their inputs and flipped together in contention near 6.15 us at slow (note "level_shifter: latches powered up against their input").
 
 ## Fix
-Not made yet. A first repair of the hall_bias (a cascoded DAC output, a decoupled pg, a pnpMPA core, an ihall clamp and a loaded start-up node, same note) let the channel deck of 749dfad run through on sample 4 at tt and at fast with code 103, but it still stopped at ff, 3.6 V, -40 C in the supply ramp (3.777 us, named at XQ1) and at slow with code 46 in the sense1 phase driver (6.106 us), and the channel bench at slow then stopped at a demod edge (0.769633 ms, XQ1) that the committed block passes. It was not adopted. At reltol 1e-3 the channel still stops in the supply ramp at tt and slow, at tt with the current source in place of the hall_bias too. The stop at slow with code 46 and a demod-edge stop at ff, -40 C were met with the current source as well, so they lie in the phase drivers and level shifters, which is the next place to look. Until then the mismatch rows and the step bench's corner rows stay on the pending list.
+The delay lines use l=2u devices with cap_cmim loads, and each level shifter has two 13.5 fF caps that set its power-up state. The results of the runs with both changes are listed below.
+
+| Run | Result |
+|---|---|
+| step bench's step transient, slow, trim code 49 (copy of its deck with the new cells) | ran through, 738 s of CPU, 37,049 points, about 165.8 V/T from the plateau means |
+| channel, ff, 3.6 V, -40 C (`signoff sim ... channel --corner fast --at vdd=3.6 --at temp=-40`) | ran through, 858 s, 36,562 points, offset -2.50 uT, ripple 1.00 uT, supply 2.2091 mA |
+| channel, tt (`signoff sim ... channel --corner tt`) | stopped at 1.31963 ms, a demod edge, named at XQ1, after 1,328 s and 28,487 points |
+| channel, slow (`signoff sim ... channel --corner slow`) | ran through, 893 s, 36,821 points, offset -1.38 uT, ripple 0.22 uT, supply 1.5827 mA |
+
+With the power-up caps alone, before the delay lines changed, the channel at tt stopped at 0.319633 ms, also at a demod edge. The stop at tt is not solved. It lies at a demod edge after the fast mode, where the demodulator, the inverting stage and the ripple loop switch on the demod pairs, none of which were in the reduced deck, and a deck of the phase drivers and level shifters alone now runs the whole 1.625 ms at tt and at slow (32,451 and 33,987 points). The mismatch rows and the step bench's corner rows therefore stay on the pending list.
