@@ -10,22 +10,15 @@ XLs   vdd vss vddl in a a_b level_shifter
 * Delay line, about 5 ns
 * ------------------------------------------------------------------------------
 
-* the demodulator's loops are open for this gap only, so keep it short.
-* The delay is set by the caps, because an hv pmos at l=5u stopped Newton
-* at the first step after a phase edge.
-XMd1p d1  a   vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMd1n d1  a   vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMd2p a_d d1  vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMd2n a_d d1  vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMd3p d3  a_b vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMd3n d3  a_b vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMd4p a_bd d3 vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMd4n a_bd d3 vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-XCd1  d1   vss cap_cmim w=6u l=6u
-XCd2  a_d  vss cap_cmim w=6u l=6u
-XCd3  d3   vss cap_cmim w=6u l=6u
-XCd4  a_bd vss cap_cmim w=6u l=6u
+* the demodulator's loops are open for this gap only, so keep it short
+XMd1p d1  a   vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMd1n d1  a   vss vss sg13_hv_nmos w=0.5u l=5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMd2p a_d d1  vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMd2n a_d d1  vss vss sg13_hv_nmos w=0.5u l=5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMd3p d3  a_b vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMd3n d3  a_b vss vss sg13_hv_nmos w=0.5u l=5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMd4p a_bd d3 vdd vdd sg13_hv_pmos w=1u l=5u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMd4n a_bd d3 vss vss sg13_hv_nmos w=0.5u l=5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * ------------------------------------------------------------------------------
 * Phase gates

@@ -186,6 +186,7 @@ These targets are outside CI, and their results are recorded in section 2.
 | Target | What it runs |
 |---|---|
 | `make layout` | `layout/coil_gm.py` in KLayout, which writes `build/layout/coil_gm.gds` and the picture `layout/coil_gm.png` |
+| `make merged` | `signoff extract` of coil_gm and `layout/coil_gm_merge.py`, which writes `build/merged/coil_gm.spice` for the channel benches |
 | `make ripple-field` | the channel bench at tt leaving reset with 5 mT present |
 | `make crossed` | each block's shortest bench at the crossed corners of section 2 |
 
@@ -334,8 +335,14 @@ block and bench, and the extracted ones from the sign-off run of section 2.
 | slow | 7.292 MHz | 7.072 MHz | 6.660 MHz | 6.425 MHz |
 | fast | 8.217 MHz | 7.912 MHz | 7.636 MHz | 7.320 MHz |
 
-The channel benches still simulate coil_gm's schematic, with its V_OH wiring
-estimated at 50 fF a side at the channel level, because the extraction splits
-every device into its drawn units and every resistor into its segments and
-made the channel's transients too slow for the sign-off (pending row
-coil_gm_extracted_in_channel).
+The channel benches of `signoff/coilsense.toml` simulate coil_gm from its
+layout too. Magic's extraction writes every drawn unit and every resistor
+segment as a device of its own, which made a channel transient take 1.65
+times the CPU, so `layout/coil_gm_merge.py` (`make merged`) joins the parallel
+units and the series segments back into the schematic's devices and moves
+all of Magic's capacitance onto the nets that remain. signoff takes that
+netlist as coil_gm's `extracted` netlist after its own LVS match (note "Coil
+transconductor: its extraction in the channel benches"). The merged netlist
+gave 7.049 and 6.800 MHz in the transconductor bench at tt, -40 C and 105 C,
+against 7.117 and 6.860 MHz for Magic's flat netlist, because the body
+capacitance of each 1 MOhm input string sits at its two ends.
