@@ -45,7 +45,7 @@ Ccoiln   coil_n  0  0.5p
 
 Xgm      vdd  0  ib_gm     vcm  coil_p  coil_n  voh_p  voh_n  coil_gm
 Xservo   vdd  0  ib_servo  vcm  voh_p  voh_n  vohb_p  vohb_n  rst  rst_b  coil_servo
-Xdut     vdd  0  ib_comb   vcm  mid  mid  voh_p  voh_n  out_p  out_n  combiner
+Xcomb     vdd  0  ib_comb   vcm  mid  mid  voh_p  voh_n  out_p  out_n  combiner
 
 XRsp     vohb_p  mid  0  rhigh w=0.5u l=772u
 XRsn     vohb_n  mid  0  rhigh w=0.5u l=772u
@@ -59,12 +59,12 @@ XRload   out_p  out_n  0  rppd w=0.5u l=98.5u
 * Tian probes across the gate stoppers of the input pair and the CMFB pair
 * ------------------------------------------------------------------------------
 
-Vtp      xdut.gin_p  xdut.vg_p  dc 0 ac 0
-Vtn      xdut.gin_n  xdut.vg_n  dc 0 ac 0
-Itp      0  xdut.vg_p  dc 0 ac 0
-Itn      0  xdut.vg_n  dc 0 ac 0
-Vtc      xdut.cin  xdut.cms  dc 0 ac 0
-Itc      0  xdut.cms  dc 0 ac 0
+Vtp      xcomb.gin_p  xcomb.vg_p  dc 0 ac 0
+Vtn      xcomb.gin_n  xcomb.vg_n  dc 0 ac 0
+Itp      0  xcomb.vg_p  dc 0 ac 0
+Itn      0  xcomb.vg_n  dc 0 ac 0
+Vtc      xcomb.cin  xcomb.cms  dc 0 ac 0
+Itc      0  xcomb.cms  dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -81,53 +81,7 @@ Lhold    hold  xservo.tap_p  1e12
 * Newton does not find this point from ngspice's own start at -40 C, so every
 * node of the blocks is seeded from the end of the settle run. The seeds are
 * numbered in the order of the list in the control section.
-.param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0
-+ seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0
-+ seed18=0 seed19=0 seed20=0 seed21=0 seed22=0 seed23=0 seed24=0 seed25=0
-+ seed26=0 seed27=0 seed28=0 seed29=0 seed30=0 seed31=0 seed32=0 seed33=0
-+ seed34=0 seed35=0 seed36=0 seed37=0 seed38=0 seed39=0 seed40=0 seed41=0
-+ seed42=0 seed43=0 seed44=0 seed45=0 seed46=0 seed47=0 seed48=0 seed49=0
-+ seed50=0 seed51=0 seed52=0 seed53=0 seed54=0 seed55=0 seed56=0 seed57=0
-+ seed58=0 seed59=0 seed60=0 seed61=0 seed62=0 seed63=0 seed64=0 seed65=0
-+ seed66=0 seed67=0 seed68=0 seed69=0 seed70=0 seed71=0 seed72=0 seed73=0
-+ seed74=0 seed75=0 seed76=0 seed77=0 seed78=0 seed79=0 seed80=0 seed81=0
-+ seed82=0 seed83=0 seed84=0 seed85=0 seed86=0 seed87=0 seed88=0 seed89=0
-+ seed90=0 seed91=0 seed92=0 seed93=0 seed94=0 seed95=0 seed96=0 seed97=0
-+ seed98=0 seed99=0 seed100=0 seed101=0 seed102=0
-.nodeset v(voh_p)={seed1} v(voh_n)={seed2} v(vohb_p)={seed3} v(vohb_n)={seed4}
-+ v(out_p)={seed5} v(out_n)={seed6} v(vcm)={seed7} v(ib_gm)={seed8}
-+ v(ib_servo)={seed9} v(ib_comb)={seed10}
-.nodeset v(xbias.kick)={seed11} v(xbias.m1)={seed12} v(xbias.m2)={seed13}
-+ v(xbias.m3)={seed14} v(xbias.m4)={seed15} v(xbias.m5)={seed16}
-+ v(xbias.m6)={seed17} v(xbias.m7)={seed18} v(xbias.nb)={seed19}
-+ v(xbias.ns)={seed20} v(xbias.pb)={seed21} v(xbias.pcas)={seed22}
-.nodeset v(xgm.d1)={seed23} v(xgm.d2)={seed24} v(xgm.gn1)={seed25}
-+ v(xgm.gn2)={seed26} v(xgm.gp1)={seed27} v(xgm.gp2)={seed28}
-+ v(xgm.nd1)={seed29} v(xgm.nd2)={seed30} v(xgm.ns1)={seed31}
-+ v(xgm.ns2)={seed32} v(xgm.nt1)={seed33} v(xgm.nt2)={seed34}
-+ v(xgm.p1)={seed35} v(xgm.p2)={seed36} v(xgm.po1)={seed37}
-+ v(xgm.po2)={seed38} v(xgm.ps1)={seed39} v(xgm.ps2)={seed40}
-+ v(xgm.ptail)={seed41} v(xgm.s1)={seed42} v(xgm.s2)={seed43}
-+ v(xgm.x1)={seed44} v(xgm.x2)={seed45} v(xgm.y1)={seed46} v(xgm.y2)={seed47}
-.nodeset v(xservo.bd_n)={seed48} v(xservo.bd_p)={seed49} v(xservo.bt_n)={seed50}
-+ v(xservo.bt_p)={seed51} v(xservo.cq_n)={seed52} v(xservo.cq_p)={seed53}
-+ v(xservo.cs_n)={seed54} v(xservo.cs_p)={seed55} v(xservo.ct)={seed56}
-+ v(xservo.cz)={seed57} v(xservo.ii)={seed58} v(xservo.nc)={seed59}
-+ v(xservo.od)={seed60} v(xservo.ot)={seed61} v(xservo.pb)={seed62}
-+ v(xservo.pc)={seed63} v(xservo.pcm)={seed64} v(xservo.pg)={seed65}
-+ v(xservo.ps1)={seed66} v(xservo.ps2)={seed67} v(xservo.ps3)={seed68}
-+ v(xservo.q1)={seed69} v(xservo.q2)={seed70} v(xservo.tap_n)={seed71}
-+ v(xservo.tap_p)={seed72} v(xservo.vgi)={seed73} v(xservo.w)={seed74}
-+ v(xservo.wdn)={seed75} v(xservo.wdp)={seed76} v(xservo.wq_n)={seed77}
-+ v(xservo.wq_p)={seed78} v(xservo.ws_n)={seed79} v(xservo.ws_p)={seed80}
-+ v(xservo.wsn)={seed81} v(xservo.wsp)={seed82} v(xservo.wt)={seed83}
-.nodeset v(xdut.a)={seed84} v(xdut.b)={seed85} v(xdut.cin)={seed86}
-+ v(xdut.cms)={seed87} v(xdut.ctail)={seed88} v(xdut.g_n)={seed89}
-+ v(xdut.g_p)={seed90} v(xdut.gin_n)={seed91} v(xdut.gin_p)={seed92}
-+ v(xdut.m_n)={seed93} v(xdut.m_p)={seed94} v(xdut.ncas)={seed95}
-+ v(xdut.nq)={seed96} v(xdut.pb)={seed97} v(xdut.pcm)={seed98}
-+ v(xdut.tail)={seed99} v(xdut.tc)={seed100} v(xdut.vg_n)={seed101}
-+ v(xdut.vg_p)={seed102}
+.include $ROOT/benches/models/coil_path_seeds.spice
 
 .control
 set num_threads=1
@@ -153,9 +107,9 @@ set seeded = (
 + xservo.pg xservo.ps1 xservo.ps2 xservo.ps3 xservo.q1 xservo.q2
 + xservo.tap_n xservo.tap_p xservo.vgi xservo.w xservo.wdn xservo.wdp
 + xservo.wq_n xservo.wq_p xservo.ws_n xservo.ws_p xservo.wsn xservo.wsp
-+ xservo.wt xdut.a xdut.b xdut.cin xdut.cms xdut.ctail xdut.g_n xdut.g_p
-+ xdut.gin_n xdut.gin_p xdut.m_n xdut.m_p xdut.ncas xdut.nq xdut.pb xdut.pcm
-+ xdut.tail xdut.tc xdut.vg_n xdut.vg_p )
++ xservo.wt xcomb.a xcomb.b xcomb.cin xcomb.cms xcomb.ctail xcomb.g_n xcomb.g_p
++ xcomb.gin_n xcomb.gin_p xcomb.m_n xcomb.m_p xcomb.ncas xcomb.nq xcomb.pb xcomb.pcm
++ xcomb.tail xcomb.tc xcomb.vg_n xcomb.vg_p )
 let index = 0
 foreach node $seeded
   let index = index + 1
@@ -167,9 +121,9 @@ reset
 
 * The gate stoppers are lengthened to about 130 GOhm, which opens them; the
 * probes above then carry the loops.
-alter @n.xdut.xrgp.nr1[l] = 1000
-alter @n.xdut.xrgn.nr1[l] = 1000
-alter @n.xdut.xrgc.nr1[l] = 1000
+alter @n.xcomb.xrgp.nr1[l] = 1000
+alter @n.xcomb.xrgn.nr1[l] = 1000
+alter @n.xcomb.xrgc.nr1[l] = 1000
 
 op
 let hold_fa = i(lhold) * 1e15
@@ -183,7 +137,7 @@ alter @vtp[acmag] = 0.5
 alter @vtn[acmag] = 0.5
 alter @vtn[acphase] = 180
 ac dec 20 10 1g
-let tv = -(v(xdut.vg_p) - v(xdut.vg_n)) / (v(xdut.gin_p) - v(xdut.gin_n))
+let tv = -(v(xcomb.vg_p) - v(xcomb.vg_n)) / (v(xcomb.gin_p) - v(xcomb.gin_n))
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 0.5
@@ -200,7 +154,7 @@ alter @itp[acmag] = 0
 alter @itn[acmag] = 0
 alter @vtc[acmag] = 1
 ac dec 20 10 1g
-let tv = -v(xdut.cms) / v(xdut.cin)
+let tv = -v(xcomb.cms) / v(xcomb.cin)
 alter @vtc[acmag] = 0
 alter @itc[acmag] = 1
 ac dec 20 10 1g

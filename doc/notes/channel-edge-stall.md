@@ -17,7 +17,7 @@ In the sign-off run of `.ci/run` on 880b14b (fast falling at cycle 68, the ccia'
 Two causes found, and not every stop is explained. The hall_bias transistor has the tightest convergence test in the channel, so it is named whenever Newton fails near it, but the two known stops came from the level shifters that the phase drivers feed. A copy of the slow step transient saved from 0.2688 ms showed the last accepted point 2.1 ns after the demod edge, before the kit buffers switched, and the failing steps went down to ngspice's minimum of 1e-17 s. The same stop then became deterministic with sharper dac_bridge edges, without the ahead bridge, or with timed pulse sources, always at the first step after a bias edge, and a deck of the phase drivers and level shifters alone reproduced it. In that deck the trigger was the hv pmos at l=5u in the delay lines of level_shifter_mbb and level_shifter_bbm (note "level_shifter: long pmos in the delay lines stopped Newton at phase edges"). A second fault lay in the supply ramp, where five of the eight level shifters came up against their inputs and flipped together in contention near 6.15 us at slow (note "level_shifter: latches powered up against their input").
 
 ## Fix
-The delay lines use l=2u devices with cap_cmim loads, and each level shifter has two 13.5 fF caps that set its power-up state. The results of the runs with both changes are listed below.
+Not found yet. A second attempt gave the delay lines l=2u devices with cap_cmim loads and each level shifter two 13.5 fF caps that set its power-up state. The runs of that tree (the committed tree of ab96477 with those cells and coil_gm's schematic, `signoff sim` one bench and corner at a time) are listed below.
 
 | Run | Result |
 |---|---|
@@ -26,4 +26,8 @@ The delay lines use l=2u devices with cap_cmim loads, and each level shifter has
 | channel, tt (`signoff sim ... channel --corner tt`) | stopped at 1.31963 ms, a demod edge, named at XQ1, after 1,328 s and 28,487 points |
 | channel, slow (`signoff sim ... channel --corner slow`) | ran through, 893 s, 36,821 points, offset -1.38 uT, ripple 0.22 uT, supply 1.5827 mA |
 
-With the power-up caps alone, before the delay lines changed, the channel at tt stopped at 0.319633 ms, also at a demod edge. The stop at tt is not solved. It lies at a demod edge after the fast mode, where the demodulator, the inverting stage and the ripple loop switch on the demod pairs, none of which were in the reduced deck, and a deck of the phase drivers and level shifters alone now runs the whole 1.625 ms at tt and at slow (32,451 and 33,987 points). The mismatch rows and the step bench's corner rows therefore stay on the pending list.
+With the power-up caps alone, before the delay lines changed, the channel at tt stopped at 0.319633 ms, also at a demod edge. The stop at tt is not solved. It lies at a demod edge after the fast mode, where the demodulator, the inverting stage and the ripple loop switch on the demod pairs, none of which were in the reduced deck, and a deck of the phase drivers and level shifters alone now runs the whole 1.625 ms at tt and at slow (32,451 and 33,987 points). The same cells were then run with coil_gm's merged extraction in the sign-off run of commit 75251be (a clean clone, `signoff run signoff/coilsense.toml`, stopped after 50 minutes). There the channel at tt stopped at 1.21963 ms, the step bench's Hall-gain transient at tt at 0.169633 ms and at fast at 3.03061 us in the supply ramp, each named at xdut.xhbias.xq1, so rows met before lost their values, and the level shifters went back to their former cells in commit 1225484.
+
+A reduced deck points at the way a phase edge reaches the solver rather than at one device. One level_shifter_mbb with its former delay line (l=5u), driven by a kit buffer at the slow corner, -40 C, ran 300 us through at six edge times with a pulse source of 1 ns edges, and also with an idle dac_bridge elsewhere in the deck. The same edges passed through an adc_bridge and a dac_bridge stopped at three of the six times, and the d_cosim sequencer with 0.2 ns dac_bridge edges stopped at the first step after the bias edge (69.2406 us, named at the latch node a), where a pulse source with the same edge time ran through. In the d_cosim case the stop stayed at exactly 69.2406 us with trapezoidal integration, with gear limited to first order, with itl4=100, with 10 kOhm and 20 fF between the bias dac_bridge and its buffer, and with a 1 ns ramp on the ahead bridge, whose end then fell on the edge. It went away with 5 ns dac_bridge edges or with 100 kOhm and 100 fF in that place. With the adc_bridge path, 10 kOhm and 20 fF moved the stop by 36 ns but did not remove it. This is the lead for the next attempt.
+
+This was the second of three recorded attempts at the rows that these stops leave without a value, which stay on the pending list.

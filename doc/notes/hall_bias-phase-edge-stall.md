@@ -73,4 +73,4 @@ The stop at slow with reltol 1e-4 is a regression. The committed block and the i
 ## Open
 The stops that a current source in place of the block still met lie in the bench's phase drivers and the level shifters while they settle into their reset state in the supply ramp, and at demod edges. They are the next place to look, before the block is changed again. This was the first of the three recorded attempts at the rows that these stops leave without a value.
 
-The second attempt found both causes in the level shifters (notes "level_shifter: latches powered up against their input" and "level_shifter: long pmos in the delay lines stopped Newton at phase edges"). The committed hall_bias is unchanged.
+The second attempt changed the level shifters (notes "level_shifter: latches powered up against their input" and "level_shifter: long pmos in the delay lines stopped Newton at phase edges"), which removed the two known stops but added others once coil_gm's merged extraction was in the channel, and it was not kept. The committed hall_bias is unchanged.

@@ -9,15 +9,15 @@ The stop became deterministic with other phase drivers. With 0.2 ns or 1 ns edge
 Taking that deck apart one device at a time left the inner shifter of level_shifter_mbb and the first inverter of its delay line. The stop came with the pmos of that inverter at l=5u (w=1u), and also at 4u and 10u. It went away at 3u and 2u, with only the nmos, and with a plain 15 fF capacitor in place of the pmos. The hv pmos model at these lengths keeps Newton from converging on its gate node at the first step after an edge, at any step size, while nothing in the circuit has yet moved. A 100 MOhm load on the inverter output did not help, so a pmos standing at zero drain current is not the cause. Why the model does this was not found. The hall_bias transistor and the phase-driver nodes were named only because the last Newton iteration, taken at the minimum step, failed first there.
 
 ## Fix
-Both delay lines (level_shifter_mbb and level_shifter_bbm) use l=2u devices of the same widths, and cap_cmim loads on the four delay nodes set the delay, 7u x 7u in level_shifter_mbb and 6u x 6u in level_shifter_bbm. The reduced deck that stopped at 69.24 us now runs its 300 us with 0.2 ns edges at slow and at ff, 3.6 V, -40 C.
+Tried, and not kept in the design. Both delay lines (level_shifter_mbb and level_shifter_bbm) were given l=2u devices of the same widths, with cap_cmim loads on the four delay nodes to set the delay, 7u x 7u in level_shifter_mbb and 6u x 6u in level_shifter_bbm. The reduced deck that stopped at 69.24 us now runs its 300 us with 0.2 ns edges at slow and at ff, 3.6 V, -40 C.
 
-The timing of the pairs is compared in the following table, from the scratch testbench of the note "level_shifter: latches powered up against their input" (5 ns input ramps, rising input, the committed cells against both changes).
+The timing of the pairs is compared in the following table, from the scratch testbench of the note "level_shifter: latches powered up against their input" (5 ns input ramps, rising input, the cells as committed against the tried ones).
 
-| Corner | Bias overlap, committed / new | Demod gap, committed / new |
+| Corner | Bias overlap, committed / tried | Demod gap, committed / tried |
 |---|---|---|
 | slow | 7.63 / 9.09 ns | 4.06 / 4.19 ns |
 | tt | 8.02 / 8.60 ns | 4.59 / 4.16 ns |
 | fast | 8.76 / 8.39 ns | 5.25 / 4.15 ns |
 | ff, 3.6 V, -40 C | 5.69 / 5.32 ns | 2.99 / 2.41 ns |
 
-This removed the two known stops of the whole channel but not every stop at a demod edge (note "channel: transients stopped at a phase edge in the hall_bias bandgap").
+This removed the two known stops of the whole channel but not every stop at a demod edge. With coil_gm's merged extraction the sign-off run of commit 75251be stopped the channel at tt and the step bench at tt and fast, so the cells went back to l=5u in commit 1225484 (note "channel: transients stopped at a phase edge in the hall_bias bandgap"). The same note gives a reduced deck in which a pulse source drives this delay line through every edge while the dac_bridge path stops, so the device is not the whole cause.
