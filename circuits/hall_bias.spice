@@ -57,6 +57,10 @@ XMsip kick  sense vdd vdd  sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.
 XMsin kick  sense vss vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 XMsk  pg    kick vss  vss  sg13_hv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
+* kick carries only gate loads, and its inverter switched within one step of
+* the supply ramp near vdd = 1.1 V, which Newton did not follow
+XCkick kick vss  cap_cmim w=20u l=20u
+
 * ------------------------------------------------------------------------------
 * DAC, 2 uA units: 186 fixed and 1 to 64 switched
 * ------------------------------------------------------------------------------

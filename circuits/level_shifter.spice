@@ -26,6 +26,14 @@ XMp2  lat   lat_b vdd vdd  sg13_hv_pmos w=1u  l=0.9u  ng=1 as=0.29p ad=0.29p ps=
 XWlat   lat   vss cparasitic c=5f
 XWlat_b lat_b vss cparasitic c=5f
 
+* power-up state
+* While vddl ramps, the gate-drain charge of each pull-down pushes the far latch
+* node up, so the latch starts against its input and flipped in contention once
+* vddl passed the pull-down threshold. These caps couple each input harder to
+* its own side, so the latch comes up in its input's state.
+XCn1  lat   in   cap_cmim w=3u l=3u
+XCn2  lat_b in_b cap_cmim w=3u l=3u
+
 * ------------------------------------------------------------------------------
 * Output drivers
 * ------------------------------------------------------------------------------
