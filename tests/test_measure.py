@@ -672,3 +672,31 @@ def test_corner_script_fails_without_a_newton_operating_point(tmp_path, log):
     result = corner_case(tmp_path, log)
     assert result.returncode != 0
     assert "corner_hz" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Repeated time points
+# ------------------------------------------------------------------------------
+
+from measure import rising  # noqa: E402
+
+
+def test_repeated_time_keeps_the_later_value():
+    time, signal = rising([0.0, 1.0, 1.0, 2.0], [0.0, 5.0, 1.0, 2.0])
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(signal) == [0.0, 1.0, 2.0]
+
+
+def test_falling_time_fails():
+    with pytest.raises(MeasureError, match="not rising"):
+        rising([0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 2.0, 3.0])
+
+
+def test_window_with_a_repeated_point():
+    time = np.linspace(0, 1e-3, 4001)
+    signal = 0.25 + np.sin(2 * math.pi * 1e4 * time)
+    time = np.insert(time, 2000, time[2000])
+    signal = np.insert(signal, 2000, 7.0)
+    mean, amplitude = window_figures(time, signal, 0.2e-3, 5, 1e4)
+    assert mean == pytest.approx(0.25, abs=1e-3)
+    assert amplitude == pytest.approx(1.0, rel=1e-3)

@@ -163,13 +163,26 @@ def integrated_input_noise(frequency, output_density, gain, low_hz, high_hz):
 # Channel window
 # ------------------------------------------------------------------------------
 
+def rising(time, signal):
+    """time and signal with repeated time points dropped, the later value kept.
+
+    ngspice can accept two points within 1e-16 s of each other at a breakpoint,
+    which its written record shows as one time. Time that falls is an error.
+    """
+    time, signal = np.asarray(time), np.asarray(signal)
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time is not rising")
+    keep = np.append(step > 0, True)
+    return time[keep], signal[keep]
+
+
 def window_figures(time, signal, start, periods, frequency):
     """Mean and amplitude at frequency of signal over whole periods from start."""
     stop = start + periods / frequency
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise MeasureError("record does not cover the window")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not rising")
+    time, signal = rising(time, signal)
     grid = np.linspace(start, stop, periods * 400 + 1)
     values = np.interp(grid, time, signal)
     length = stop - start
@@ -189,8 +202,7 @@ def settling_time(time, signal, start, final, band):
         raise MeasureError("settling band is not positive")
     if time[0] > start or time[-1] <= start:
         raise MeasureError("record does not cover the start")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not rising")
+    time, signal = rising(time, signal)
     outside = np.abs(signal - final) > band
     after = time >= start
     if outside[-1]:

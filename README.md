@@ -33,11 +33,13 @@ is also drawn, by `layout/coil_gm.py` (section 6).
 
 ## 2 Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of
-commit 880b14b (its spec/values.csv and the command and post logs of each
-run). The channel benches simulate the schematic netlists, coil_gm's
-included, and coil_gm's own configuration simulates its extraction
-(section 6). The commit after it changed only documents and the pending list.
+The figures below come from the sign-off run of commit dcd181e, `signoff run
+signoff/coilsense.toml` on a clean clone (its spec/values.csv and the command
+and post logs of each run). The channel benches simulate the schematic
+netlists, except coil_gm, which they simulate from its merged extraction
+(section 6). The later commits changed the node seeds of the coil-path
+benches into one shared file, the channel post's handling of repeated time
+points, documents and the pending list.
 Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
 that are not met or not measured are on the pending list.
 
@@ -70,27 +72,34 @@ The whole-channel rows are given in the following table.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| supply_current (tt) | at most 5.5 mA | 2.098 mA | 1.583 mA | 2.933 mA | channel |
-| offset | -150 to 150 uT | -1.87 uT | -1.38 uT | -2.21 uT | channel |
-| ripple | at most 100 uT | 0.37 uT | 0.21 uT | 0.70 uT | channel |
-| gain_typical (tt) and gain | 190 to 210 V/T at tt, 140 to 260 V/T | 197.02 V/T | no value | 237.47 V/T | step |
-| step_settle | at most 1 us | 0.138 us | no value | 0.137 us | step |
+| supply_current (tt) | at most 5.5 mA | no value | 1.583 mA | 2.933 mA | channel |
+| offset | -150 to 150 uT | no value | -1.38 uT | -2.27 uT | channel |
+| ripple | at most 100 uT | no value | 0.26 uT | 0.79 uT | channel |
+| gain_typical (tt) and gain | 190 to 210 V/T at tt, 140 to 260 V/T | no value | 165.12 V/T | 237.50 V/T | step |
+| step_settle | at most 1 us | no value | 0.143 us | 0.138 us | step |
 
-On the five mismatch samples at tt the offset was -4.98, 0.94, -4.08, -1.84
-and -27.60 uT and the ripple 0.71, 12.18, 1.24, 5.64 and 23.80 uT. Every
-sample ran to its end. The step transient at slow stopped with "timestep too
-small" at 0.2696 ms, at a demod edge, named at the hall_bias bandgap
-transistor, so gain and step_settle have no value there (note "channel:
-transients stopped at a phase edge in the hall_bias bandgap"). The trim codes
-were 74 at tt, 49 at slow and 107 at fast, with coil path gains at 200 kHz
-of 197.15, 165.45 and 236.66 V/T and Hall path gains at code 64, read with
-the coil active, of 189.55, 176.07 and 201.77 V/T. The 1 mT step settled at
-197.35 mV at tt, and V_OH reached at most 0.310 V differential over the +5 mT
-and -5 mT levels (fast).
+At tt the channel bench stopped with "timestep too small" at 0.519633 ms, a
+phase edge ("trouble with node demod"), and the step bench's Hall-gain
+transient at 69.6331 us, named at the hall_bias bandgap transistor, so the tt
+figures of both benches are missing (note "channel: transients stopped at a
+phase edge in the hall_bias bandgap"). The same benches met every row at tt
+in the sign-off run of 880b14b (offset -1.87 uT, ripple 0.37 uT, supply
+2.098 mA, gain 197.02 V/T, settle 0.138 us), with coil_gm's schematic and
+without the level shifters' power-up caps and the hall_bias kick load.
+
+On the five mismatch samples at tt the offset was -20.08, 1.35, 19.74, 3.85
+and -18.98 uT and the ripple 23.10, 6.60, 3.36, 19.31 and 21.67 uT. Every
+sample ran to its end. Sample 1's record holds two time points 1e-16 s apart,
+printed as one time, which the channel post refused in that run, and its
+figures come from the same record read again by the post of the next commit,
+which keeps the later of two equal times. The trim codes were 49 at slow and
+107 at fast, with coil path gains at 200 kHz of 165.57 and 236.83 V/T and Hall
+path gains at code 64, read with the coil active, of 176.07 and 201.77 V/T.
+The 1 mT step settled at 165.42 mV at slow, and V_OH reached at most 0.310 V
+differential over the +5 mT and -5 mT levels (fast).
 
 The channel bench also prints the ripple of the first and last period of its
-window. These were 0.92 and 0.24 uT at tt, 0.43 and 0.12 uT at slow, and 2.23
-and 0.62 uT at fast. Leaving reset with 5 mT present (`make ripple-field`,
+window. These were 0.51 and 0.14 uT at slow and 2.21 and 0.62 uT at fast. Leaving reset with 5 mT present (`make ripple-field`,
 tt, on the tree of commit 880b14b) gave 56.74 uT of ripple over the window,
 212.79 uT in its first period and 2.58 uT in its last. The ccia's fast-mode DC
 path clears the level that the field leaves in the ccia when settle falls,
@@ -101,33 +110,36 @@ The held bench gives these figures at each temperature end.
 
 | Row | Limit | tt -40 C | tt 105 C | slow -40 C | slow 105 C | fast -40 C | fast 105 C |
 |---|---|---|---|---|---|---|---|
-| bandwidth | at least 1 MHz | 7.62 MHz | 7.48 MHz | 7.14 MHz | 7.03 MHz | 8.20 MHz | 8.00 MHz |
-| noise (estimate) | at most 60 uT rms | 27.28 uT | 43.91 uT | 30.03 uT | 47.10 uT | 24.59 uT | 41.48 uT |
-| ccia error, worse side | at most 30 mV | 0.115 mV | 0.152 mV | 0.111 mV | 0.221 mV | 0.093 mV | 0.087 mV |
-| ccia error, differential | at most 5 mV | 0.032 mV | 0.032 mV | 0.079 mV | 0.029 mV | 0.042 mV | 0.046 mV |
-| ripple integrator output, differential | half its range | 6.05 mV | 10.92 mV | 9.24 mV | 8.12 mV | 10.71 mV | 13.67 mV |
+| bandwidth | at least 1 MHz | 6.98 MHz | 6.81 MHz | 6.52 MHz | 6.38 MHz | 7.51 MHz | 7.30 MHz |
+| noise (estimate) | at most 60 uT rms | 27.26 uT | 44.36 uT | 30.01 uT | 47.10 uT | 24.57 uT | 41.48 uT |
+| ccia error, worse side | at most 30 mV | 0.224 mV | 0.169 mV | 0.075 mV | 0.240 mV | 0.071 mV | 0.029 mV |
+| ccia error, differential | at most 5 mV | 0.025 mV | 0.035 mV | 0.083 mV | 0.053 mV | 0.083 mV | 0.028 mV |
+| ripple integrator output, differential | half its range | 11.38 mV | 12.00 mV | 6.19 mV | 9.68 mV | 14.05 mV | 12.45 mV |
+
+The bandwidth is 8 to 9 % below the schematic figures of the sign-off run of
+880b14b (7.03 to 8.20 MHz), which is coil_gm's own loss on extraction.
 
 The bandwidth stretch row (3 MHz) was met everywhere and the noise stretch
 row (25 uT) only at fast, -40 C. The noise is an estimate from .noise with
 the switches held. Each source is weighted by its transfer in spinning
 operation: the ripple integrator's outputs are held at AC ground for the
 sweep, because spinning its choppers move baseband noise away from it. Held
-in phase 1 with the loop closed the same estimate gives 186.07 uT rms at tt,
--40 C. The chopped stages' flicker generators are removed, except those of
+in phase 1 with the loop closed the same estimate gave 186.07 uT rms at tt,
+-40 C in the sign-off run of 880b14b. The chopped stages' flicker generators are removed, except those of
 the inverting stage's gain resistors and the ripple loop's Rc, which carry
 baseband signal outside the choppers. Their flicker alone was 0.005 to
-0.009 uT rms at every corner and temperature, because it follows the DC
+0.009 uT rms at every corner and temperature in that run, because it follows the DC
 current in them, which is near zero without a field. The ccia's
 pseudo-resistor noise is kept at full weight, although spinning moves it to
-f_spin, so that share is pessimistic. The coil transconductor gives most of
-the figure (23.84 uT of 27.28 at tt, -40 C, the ccia 12.48 uT, and 41.04 and
-22.03 uT at slow, 105 C).
+f_spin, so that share is pessimistic. The coil transconductor gave most of
+the figure in that run (23.84 uT of 27.28 at tt, -40 C, the ccia 12.48 uT,
+and 41.04 and 22.03 uT at slow, 105 C).
 
-At tt and slow, 105 C Newton and ngspice's own stepping did not find the
-held operating point, and the run used the stepping with 1e-12 S from every
-node to ground, which put about 20 pA through each ccia DC hold, about 2 mV
-across it (section 4). At slow, -40 C the settle run started from the 3 us
-supply ramp after the other three starts had stopped.
+At tt, 105 C the held operating point was reached by ngspice's dynamic gmin
+stepping, ending in Newton at the circuit's gmin. At slow, 105 C it needed
+the stepping with 1e-12 S from every node to ground, which puts about 20 pA
+through each ccia DC hold, about 2 mV across it (section 4). Every settle run
+started from the supply ramp from zero.
 
 ### Crossed corners
 
@@ -142,22 +154,22 @@ extracted; trim and startup ran on commit 8ed2f67.
 |---|---|---|---|---|---|
 | trim low / high / step (%) | -25.521 / 25.131 / 0.3994 | -25.526 / 25.133 / 0.3995 | -25.534 / 25.146 / 0.3994 | -25.532 / 25.141 / 0.3994 | -25.529 / 25.140 / 0.3994 |
 | startup bias_us | 10.32 | 7.18 | 7.85 | 9.47 | 8.84 |
-| servo corner_hz | 11.58 | 27.18 | no value | 9.56 | 21.58 |
+| servo corner_hz | 11.58 | 27.18 | 18.63 | 9.56 | 21.58 |
 | stab_ccia dm / cm (deg) | 61.52 / 58.66 | 60.74 / 54.63 | 62.03 / 53.37 | 62.31 / 57.30 | 60.43 / 53.99 |
 | stab_inverting dm / cm (deg) | 88.61 / 81.68 | 88.61 / 78.49 | 88.24 / 81.21 | 88.38 / 82.84 | 88.40 / 79.69 |
 | stab_integrator dm / cm (deg) | 89.68 / 119.09 | 89.59 / 116.77 | 89.70 / 111.84 | 89.73 / 116.77 | 89.65 / 114.84 |
 | stab_combiner dm / cm (deg) | 90.07 / 70.32 | 86.57 / 63.88 | 89.28 / 65.79 | 91.54 / 70.74 | 87.52 / 65.16 |
 | stab_servo (deg) | 75.40 | 84.36 | 83.07 | 76.73 | 82.23 |
 
-Two cases failed. The servo bench at ff, 3.6 V, -40 C fell back to the
-pseudo-transient and was refused, since its deck holds only the integrator's
-input, which is enough at 105 C, where its row is set (note "Coil servo:
-corner bench at -40 C"; a copy of the deck seeded as stab_servo gave Newton
-and 18.63 Hz there). The channel bench at ff, 3.6 V, -40 C
+The servo bench at ff, 3.6 V, -40 C first fell back to the pseudo-transient
+and was refused. Seeded from a settle run as stab_servo is, it reached Newton
+there and gave 18.63 Hz (`signoff sim benches/crossed.toml servo --corner
+ff_high_cold`, with Magic's flat extraction of coil_gm, note "Coil servo:
+corner bench at -40 C"). The channel bench at ff, 3.6 V, -40 C
 (`signoff sim signoff/coilsense.toml channel --corner fast --at temp=-40
 --samples 0`, tree of commit 880b14b) stopped with "timestep too small" at
-1.06963 ms, named at the hall_bias bandgap transistor, as the step bench at
-slow did. Both stand on the pending list.
+1.06963 ms, named at the hall_bias bandgap transistor. It was not run again
+on the tree of dcd181e and stands on the pending list.
 
 ## 3 Use
 
@@ -284,29 +296,27 @@ bench those of its settle run.
 
 | Run | tt | slow | fast | Mismatch samples 1 to 5 |
 |---|---|---|---|---|
-| channel, 1.625 ms | 1,172 s, 35,614 points | 1,231 s, 35,928 points | 1,128 s, 33,760 points | 808 to 1,101 s, 35,076 to 35,781 points |
-| step, Hall-gain transient, 1.72 ms | 1,091 s, 37,620 points | 1,115 s, 38,013 points | 1,085 s, 35,799 points | |
-| step, step transient, 1.65 ms | 1,055 s, 35,941 points | stopped at 0.27 ms (436 s) | 1,046 s, 34,276 points | |
-| held, settle run, -40 C | 703 s | 496 s (3 us ramp) | 1,105 s | |
-| held, settle run, 105 C | 232 s | 153 s | 331 s | |
+| channel, 1.625 ms | stopped at 0.52 ms | 836 s, 37,076 points | 749 s, 34,122 points | 767 to 889 s, 35,313 to 35,549 points |
+| step, Hall-gain transient, 1.72 ms | stopped at 0.07 ms | 837 s, 39,471 points | 807 s, 36,319 points | |
+| step, step transient, 1.65 ms | not run | 912 s, 37,283 points | 859 s, 34,548 points | |
+| held, settle run, -40 C | 669 s | 479 s | 638 s | |
+| held, settle run, 105 C | 259 s | 173 s | 299 s | |
 
-The same channel run at tt took 758 s standalone on a lighter machine
-(`make ripple-field` before the ccia's fast-mode pairs), so part of the rise
-is the load of eight runs at once. The step bench at tt and fast took about
-37 minutes of CPU in all, over the aim of 30 at slow, and its transient at
-slow stops before it can show its own time.
+The step bench at slow took about 31 minutes of CPU with its coil-gain runs,
+just over the aim of 30.
 
 Each run's elapsed time, from the times of the files in its run folder, adds
-up to 316 minutes for signoff/coilsense.toml (channel 141, step 98, held 71,
-the block benches 6) and 5 minutes for signoff/coil_gm.toml, against the
-budget of about 200. With eight runs sharing the 8 cores, elapsed time is
-close to CPU time. The spec group took 46.2 minutes and the whole of `.ci/run`
-47.9 minutes, over the aim of 45 (pending rows long_run_cpu and
-signoff_time). About 1,600 of the 1,900 accepted time points of each spinning
-period are steps under 1 ns at the four clusters of phase edges, where the
-kit buffers and the level shifters switch. The looser tolerances that would
-halve that stopped every channel run in the supply ramp (note "hall_bias:
-channel transients stopped at phase edges and in the supply ramp").
+up to 220 minutes for signoff/coilsense.toml (channel 102, step 62, held 51,
+the block benches 6), against the budget of about 200, with the channel and
+step runs at tt stopped early (a whole run of each took about 15 and 30
+minutes at the other corners). With eight runs sharing the 8 cores, elapsed
+time is close to CPU time. The spec group took 35.4 minutes. The CPU time of
+each run, the step bench at slow and the whole are still over the plan's
+aims (pending rows long_run_cpu and signoff_time). About 1,600 of the 1,900
+accepted time points of each spinning period are steps under 1 ns at the
+four clusters of phase edges, where the kit buffers and the level shifters
+switch. The looser tolerances that would halve that stopped every channel
+run in the supply ramp (note "channel: transient too slow for CI").
 
 ## 6 Layout
 

@@ -23,4 +23,4 @@ This is the stop of the note "channel: transients stopped at a phase edge in the
 
 ## Fix
 
-Not made. The stop lies in the phase drivers and level shifters, the place that the earlier note names. Until all five samples run through, offset_mismatch and ripple_mismatch need pending rows with this reason.
+No change aimed at this sample. In the sign-off run of commit dcd181e, with the level shifters' power-up caps and the hall_bias kick load, sample 1 ran through (767 s, 35,313 time points), while the channel at tt stopped at another phase edge (note "channel: transients stopped at a phase edge in the hall_bias bandgap"). Its record held two time points 1e-16 s apart that ngspice printed as one time, which the channel post refused as time not rising. The post now keeps the later of two equal times and still fails on time that falls (tests in tests/test_measure.py), and read again that way the record gave an offset of -20.08 uT and a ripple of 23.10 uT.

@@ -9,9 +9,11 @@ A scratch testbench of each shifter type alone, driven by a kit buffer and loade
 While vddl ramps, the input or its complement rises with it, and the gate-drain charge of the 10u pull-down on that line lifts the latch node on the far side. Both pull-downs are below threshold at that point, so this charge sets the latch, and it sets it against the input. The pull-down later wins only by contention. The solver takes that part of the ramp in steps of 15 to 60 ns, and a step across the regenerative flip of several latches at once does not converge.
 
 ## Fix
-Not in the design yet. Coupling each input to the latch node on its own side (in to lat, in_b to lat_b) by a 3u x 3u cap_cmim, about 13.5 fF, outweighs the pull-down's gate-drain charge. It was tried together with the delay-line change of the note "level_shifter: long pmos in the delay lines stopped Newton at phase edges" and taken out with it in commit 1225484, because with coil_gm's merged extraction the channel at tt and the step bench at tt and fast then stopped at phase edges. The latches therefore still power up against their inputs and settle by contention near 6.2 us of the supply ramp at slow. In the same testbench every latch now comes up in its input's state, by 5 us at slow and by 2 to 4 us at the other corners, with no flip. A scratch variant of the slow step transient with extra breakpoint sources, which had stopped at 6.167 us with the committed cell, ran past the ramp with the new cell (it was then stopped unfinished), and every whole-channel run listed in the note "channel: transients stopped at a phase edge in the hall_bias bandgap" passed it. With reltol 1e-3 the step transient copy still stopped in the ramp, at 2.775 us (named at the Hall plate node ai), where the start-up of the bias blocks was under way and the hall_bias start-up node sense stood 0.5 V above vdd.
+Each input is coupled to the latch node on its own side (in to lat, in_b to lat_b) by a 3u x 3u cap_cmim, about 13.5 fF, which outweighs the pull-down's gate-drain charge. In the same testbench every latch now comes up in its input's state, by 5 us at slow and by 2 to 4 us at the other corners, with no flip. A scratch variant of the slow step transient with extra breakpoint sources, which had stopped at 6.167 us with the former cell, ran past the ramp with the new one. With reltol 1e-3 the step transient copy still stopped in the ramp, at 2.775 us (named at the Hall plate node ai), where the start-up of the bias blocks was under way and the hall_bias start-up node sense stood 0.5 V above vdd.
 
-The edges move a little, as the following table shows (scratch testbench, 5 ns input ramps, delays from the start of the ramp to half of vdd, power-up caps alone). The delay lines changed afterwards (note "level_shifter: long pmos in the delay lines stopped Newton at phase edges").
+The caps were first tried together with the delay-line change of the note "level_shifter: long pmos in the delay lines stopped Newton at phase edges", and both were taken out in commit 1225484. The sign-off run of that commit (a clean clone, `signoff run signoff/coilsense.toml`) then stopped the step bench's step transient at slow at 6.1674 us of the ramp, the contention described above, so the caps alone went back in commit dcd181e, together with the load on the hall_bias start-up node (note "hall_bias: channel transients stopped at phase edges and in the supply ramp"). No transient of the sign-off run of dcd181e stopped in the supply ramp.
+
+The edges move a little, as the following table shows (scratch testbench, 5 ns input ramps, delays from the start of the ramp to half of vdd, power-up caps alone). The delay lines are those of the design.
 
 | Corner | Plain shifter, rising | Bias overlap, before / after | Demod gap, before / after |
 |---|---|---|---|
