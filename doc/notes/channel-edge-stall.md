@@ -28,7 +28,7 @@ Not found yet. A second attempt gave the delay lines l=2u devices with cap_cmim 
 
 With the power-up caps alone, before the delay lines changed, the channel at tt stopped at 0.319633 ms, also at a demod edge. The stop at tt is not solved. It lies at a demod edge after the fast mode, where the demodulator, the inverting stage and the ripple loop switch on the demod pairs, none of which were in the reduced deck, and a deck of the phase drivers and level shifters alone now runs the whole 1.625 ms at tt and at slow (32,451 and 33,987 points). The same cells were then run with coil_gm's merged extraction in the sign-off run of commit 75251be (a clean clone, `signoff run signoff/coilsense.toml`, stopped after 50 minutes). There the channel at tt stopped at 1.21963 ms, the step bench's Hall-gain transient at tt at 0.169633 ms and at fast at 3.03061 us in the supply ramp, each named at xdut.xhbias.xq1, so rows met before lost their values, and the level shifters went back to their former cells in commit 1225484.
 
-A reduced deck points at the way a phase edge reaches the solver rather than at one device. One level_shifter_mbb with its former delay line (l=5u), driven by a kit buffer at the slow corner, -40 C, ran 300 us through at six edge times with a pulse source of 1 ns edges, and also with an idle dac_bridge elsewhere in the deck. The same edges passed through an adc_bridge and a dac_bridge stopped at three of the six times, and the d_cosim sequencer with 0.2 ns dac_bridge edges stopped at the first step after the bias edge (69.2406 us, named at the latch node a), where a pulse source with the same edge time ran through. In the d_cosim case the stop stayed at exactly 69.2406 us with trapezoidal integration, with gear limited to first order, with itl4=100, with 10 kOhm and 20 fF between the bias dac_bridge and its buffer, and with a 1 ns ramp on the ahead bridge, whose end then fell on the edge. It went away with 5 ns dac_bridge edges or with 100 kOhm and 100 fF in that place. With the adc_bridge path, 10 kOhm and 20 fF moved the stop by 36 ns but did not remove it. This is the lead for the next attempt.
+A reduced deck points at the way a phase edge reaches the solver rather than at one device. One level_shifter_mbb with its former delay line (l=5u), driven by a kit buffer at the slow corner, -40 C, ran 300 us through at six edge times with a pulse source of 1 ns edges, and also with an idle dac_bridge elsewhere in the deck. The same edges passed through an adc_bridge and a dac_bridge stopped at three of the six times, and the d_cosim sequencer with 0.2 ns dac_bridge edges stopped at the first step after the bias edge (69.2406 us, named at the latch node a), where a pulse source with the same edge time ran through. In the d_cosim case the stop stayed at exactly 69.2406 us with trapezoidal integration, with gear limited to first order, with itl4=100, with 10 kOhm and 20 fF between the bias dac_bridge and its buffer, and with a 1 ns ramp on the ahead bridge, whose end then fell on the edge. It went away with 5 ns dac_bridge edges or with 100 kOhm and 100 fF in that place. With the adc_bridge path, 10 kOhm and 20 fF moved the stop by 36 ns but did not remove it. These runs point the next attempt at the way the dac_bridge edges enter the solver.
 
 The sign-off run of commit 1225484 (merged coil_gm, former level shifters) stopped four transients: the channel at slow at 3.07074 us and the step transients at fast and slow at 3.04699 us and 6.1674 us, all in the supply ramp, and mismatch sample 1 at 0.969633 ms, a phase edge ("trouble with node sense1"). The ramp stops were the two faults found in this attempt, the hall_bias start-up node and the latches' power-up contention, and commit dcd181e mends both (notes "hall_bias: channel transients stopped at phase edges and in the supply ramp" and "level_shifter: latches powered up against their input"). In the sign-off run of dcd181e no transient stopped in the ramp, and every run at slow and fast and every mismatch sample ran through, but the channel at tt stopped at 0.519633 ms ("trouble with node demod") and the step bench's Hall-gain transient at tt at 69.6331 us (named at xdut.xhbias.xq1), both at phase edges.
 
