@@ -330,14 +330,15 @@ rows carries every net, and every port is labelled on metal in the top cell.
 
 `signoff/coil_gm.toml` signs the block off alone, with the extracted netlist
 (capacitance only) in the transconductor bench. In the sign-off run of
-section 2 it had no DRC error and its LVS matched 42 devices and 8 ports. The
+`.ci/run` on commit 880b14b it had no DRC error and its LVS matched 42 devices
+and 8 ports. The
 planted layout fault (`tests/faults/pair_centroid_swap.patch`, one unit of the
 pair entered as the other side's) was caught by LVS.
 
 The transconductor bench gave these -3 dB bandwidths before and after
 extraction. The schematic figures come from `signoff sim signoff/coil_gm.toml
 transconductor --schematic` on commit 8ed2f67 with the same
-block and bench, and the extracted ones from the sign-off run of section 2.
+block and bench, and the extracted ones from that run of `.ci/run`.
 
 | Corner | schematic -40 C | schematic 105 C | extracted -40 C | extracted 105 C |
 |---|---|---|---|---|
