@@ -37,9 +37,10 @@ The figures below come from the sign-off run of commit dcd181e, `signoff run
 signoff/coilsense.toml` on a clean clone (its spec/values.csv and the command
 and post logs of each run). The channel benches simulate the schematic
 netlists, except coil_gm, which they simulate from its merged extraction
-(section 6). The later commits changed the node seeds of the coil-path
-benches into one shared file, the channel post's handling of repeated time
-points, documents and the pending list.
+(section 6). The later commits changed only the channel post's handling of
+repeated time points, documents and the pending list, and `.ci/run` on a
+clean clone of commit 9d98141 gave the same figures, sample 1 of the mismatch
+run included.
 Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
 that are not met or not measured are on the pending list.
 
