@@ -39,9 +39,8 @@ Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle fast
 +      0 0 0 0 0 0 vdd
 +      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
 
-* XSPICE devices make ngspice cut trtol to 1, which nearly doubles the steps.
-* Trapezoidal integration took a third fewer time points than gear at tt.
-.options method=trap xtrtol=7
+* XSPICE devices make ngspice cut trtol to 1, which nearly doubles the steps
+.options method=gear xtrtol=7
 
 .control
 set num_threads=1
