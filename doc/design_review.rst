@@ -278,11 +278,16 @@ others from reading the revised plan and the planned faults.
        it stopped every run with the looser tolerances that would halve the
        CPU time. The same bandgap with pnpMPA stopped too.
      - high
-     - The DAC outputs are cascoded and the reference gate is decoupled, so
-       that the plate's phase edges no longer reach the bandgap, and the
-       bipolar device is chosen after that.
+     - Not removed. Three recorded attempts changed the Hall bias (DAC
+       cascode, decoupled reference gate, pnpMPA), the level shifters (short
+       delay-line devices, power-up state) and the bench's phase bridge and
+       integration method. Each removed the stops it aimed at and moved others.
+       The kick load and the power-up caps stay in the design, because they
+       removed the supply-ramp stops. The rows left without a value stay on
+       the pending list with their best figures.
      - Every transient of the sign-off, on every mismatch sample and at the
-       crossed corners (`make crossed`), must run to its end.
+       crossed corners, must run to its end (note "channel: transients
+       stopped at a phase edge in the hall_bias bandgap").
    * - fast falls one clock after a phase edge, at a turning point of the
        integrator's triangle. Leaving reset with 5 mT present the ripple
        jumped to 415 uT when fast fell and was 190 uT over the window.

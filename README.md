@@ -40,7 +40,9 @@ netlists, except coil_gm, which they simulate from its merged extraction
 (section 6). The later commits changed only the channel post's handling of
 repeated time points, documents and the pending list, and `.ci/run` on a
 clean clone of commit 9d98141 gave the same figures, sample 1 of the mismatch
-run included.
+run included. Commits bcf05ba to 675367a changed the sequencer model and the
+integration method of the spinning transients and then restored both (note
+"channel: transients stopped at a phase edge in the hall_bias bandgap").
 Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
 that are not met or not measured are on the pending list.
 
@@ -86,7 +88,14 @@ figures of both benches are missing (note "channel: transients stopped at a
 phase edge in the hall_bias bandgap"). The same benches met every row at tt
 in the sign-off run of 880b14b (offset -1.87 uT, ripple 0.37 uT, supply
 2.098 mA, gain 197.02 V/T, settle 0.138 us), with coil_gm's schematic and
-without the level shifters' power-up caps and the hall_bias kick load.
+without the level shifters' power-up caps and the hall_bias kick load. With
+the circuits of dcd181e and the sequencer's phases brought in through
+real_to_v ramps in place of the dac_bridge, the sign-off run of 3ee5bbe met
+them at tt too (offset -1.90 uT, ripple 0.35 uT, supply 2.0975 mA, trim code
+74, gain 197.06 V/T, settle 0.139 us), but stopped the channel at slow in the
+supply ramp, mismatch sample 1 and the step bench at slow, so the benches
+went back to the dac_bridge. These are the best figures of the rows on the
+pending list, after three recorded attempts at the stops.
 
 On the five mismatch samples at tt the offset was -20.08, 1.35, 19.74, 3.85
 and -18.98 uT and the ripple 23.10, 6.60, 3.36, 19.31 and 21.67 uT. Every
@@ -167,10 +176,11 @@ and was refused. Seeded from a settle run as stab_servo is, it reached Newton
 there and gave 18.63 Hz (`signoff sim benches/crossed.toml servo --corner
 ff_high_cold`, with Magic's flat extraction of coil_gm, note "Coil servo:
 corner bench at -40 C"). The channel bench at ff, 3.6 V, -40 C
-(`signoff sim signoff/coilsense.toml channel --corner fast --at temp=-40
---samples 0`, tree of commit 880b14b) stopped with "timestep too small" at
-1.06963 ms, named at the hall_bias bandgap transistor. It was not run again
-on the tree of dcd181e and stands on the pending list.
+(`signoff sim signoff/coilsense.toml channel --corner fast --at vdd=3.6 --at
+temp=-40 --samples 0`) ran through on a clean clone of commit 675367a, whose
+circuits and benches are those of dcd181e: offset -2.49 uT, ripple 0.98 uT,
+supply 2.2108 mA, 1,107 s of CPU and 37,254 time points. On the trees of
+880b14b and 3ee5bbe it had stopped with "timestep too small" at a phase edge.
 
 ## 3 Use
 
