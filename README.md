@@ -156,26 +156,25 @@ started from the supply ramp from zero.
 Each block's shortest bench was run once outside CI at the crossings that
 the specification's ranges allow (`make crossed`, configuration
 `benches/crossed.toml`). The locked corners are unchanged. The block benches
-ran on commit 0cf8423 with the stab_servo and stab_combiner decks of e0b3f48,
-the ccia without its fast-mode pairs (off in normal operation) and coil_gm
-extracted; trim and startup ran on commit 8ed2f67.
+ran on a clean clone of commit 4219df8, with coil_gm extracted, while `.ci/run`
+used the same 8 cores. Under that load trim at ff, 3.6 V, -40 C had not
+finished within signoff's 30 minutes, and it was run again alone (66 s).
 
 | Bench and figure | ss, 3.0 V, 105 C | ff, 3.0 V, 105 C | ff, 3.6 V, -40 C | tt, wcs passives | tt, bcs passives |
 |---|---|---|---|---|---|
 | trim low / high / step (%) | -25.521 / 25.131 / 0.3994 | -25.526 / 25.133 / 0.3995 | -25.534 / 25.146 / 0.3994 | -25.532 / 25.141 / 0.3994 | -25.529 / 25.140 / 0.3994 |
-| startup bias_us | 10.32 | 7.18 | 7.85 | 9.47 | 8.84 |
-| servo corner_hz | 11.58 | 27.18 | 18.63 | 9.56 | 21.58 |
-| stab_ccia dm / cm (deg) | 61.52 / 58.66 | 60.74 / 54.63 | 62.03 / 53.37 | 62.31 / 57.30 | 60.43 / 53.99 |
+| startup bias_us | 9.446 | 6.520 | 7.378 | 8.913 | 8.271 |
+| servo corner_hz | 11.57 | 27.17 | 18.63 | 9.55 | 21.57 |
+| stab_ccia dm / cm (deg) | 61.49 / 58.65 | 60.70 / 54.62 | 61.99 / 53.35 | 62.27 / 57.29 | 60.39 / 53.97 |
 | stab_inverting dm / cm (deg) | 88.61 / 81.68 | 88.61 / 78.49 | 88.24 / 81.21 | 88.38 / 82.84 | 88.40 / 79.69 |
 | stab_integrator dm / cm (deg) | 89.68 / 119.09 | 89.59 / 116.77 | 89.70 / 111.84 | 89.73 / 116.77 | 89.65 / 114.84 |
-| stab_combiner dm / cm (deg) | 90.07 / 70.32 | 86.57 / 63.88 | 89.28 / 65.79 | 91.54 / 70.74 | 87.52 / 65.16 |
-| stab_servo (deg) | 75.40 | 84.36 | 83.07 | 76.73 | 82.23 |
+| stab_combiner dm / cm (deg) | 90.07 / 70.32 | 86.57 / 63.88 | 89.28 / 65.79 | 91.54 / 70.73 | 87.52 / 65.15 |
+| stab_servo (deg) | 75.40 | 84.35 | 83.07 | 76.73 | 82.22 |
 
-The servo bench at ff, 3.6 V, -40 C first fell back to the pseudo-transient
-and was refused. Seeded from a settle run as stab_servo is, it reached Newton
-there and gave 18.63 Hz (`signoff sim benches/crossed.toml servo --corner
-ff_high_cold`, with Magic's flat extraction of coil_gm, note "Coil servo:
-corner bench at -40 C"). The channel bench at ff, 3.6 V, -40 C
+Every row was met at every crossing. Before the servo bench was seeded from
+a settle run, as stab_servo is, it fell back to the pseudo-transient at ff,
+3.6 V, -40 C and was refused (note "Coil servo: corner bench at -40 C"). The
+channel bench at ff, 3.6 V, -40 C
 (`signoff sim signoff/coilsense.toml channel --corner fast --at vdd=3.6 --at
 temp=-40 --samples 0`) ran through on a clean clone of commit 675367a, whose
 circuits and benches are those of dcd181e: offset -2.49 uT, ripple 0.98 uT,
