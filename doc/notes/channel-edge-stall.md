@@ -33,7 +33,7 @@ A reduced deck points at the way a phase edge reaches the solver rather than at 
 The sign-off run of commit 1225484 (merged coil_gm, former level shifters) stopped four transients: the channel at slow at 3.07074 us and the step transients at fast and slow at 3.04699 us and 6.1674 us, all in the supply ramp, and mismatch sample 1 at 0.969633 ms, a phase edge ("trouble with node sense1"). The ramp stops were the two faults found in this attempt, the hall_bias start-up node and the latches' power-up contention, and commit dcd181e mends both (notes "hall_bias: channel transients stopped at phase edges and in the supply ramp" and "level_shifter: latches powered up against their input"). In the sign-off run of dcd181e no transient stopped in the ramp, and every run at slow and fast and every mismatch sample ran through, but the channel at tt stopped at 0.519633 ms ("trouble with node demod") and the step bench's Hall-gain transient at tt at 69.6331 us (named at xdut.xhbias.xq1), both at phase edges.
 
 ## Third attempt
-The step bench's Hall-gain transient at tt (trim code 64, its deck as the sign-off run of dcd181e wrote it, cut at 75 us) stopped at 69.6331 us in 53 s of CPU, 1.87 ns into the demod and ripple1 ramps of a half-period edge, with the kit buffers' inputs at 0.45 V and nothing downstream yet moving. Copies of that deck, and the channel bench at tt (`signoff sim ... channel --corner tt --samples 0`), were run with one change each. The results are listed below. Runs marked whole ran the full 1.72 ms of the Hall-gain transient, and the others 75 us. CPU times are from eight runs sharing the 8 cores.
+The step bench's Hall-gain transient at tt (trim code 64, its deck as the sign-off run of dcd181e wrote it, cut at 75 us) stopped at 69.6331 us in 53 s of CPU, 1.87 ns into the demod and ripple1 ramps of a half-period edge, with the kit buffers' inputs at 0.45 V and nothing downstream yet moving. Copies of that deck, and the channel bench at tt (`signoff sim ... channel --corner tt --samples 0`), were run with one change each. The results are listed below. Runs marked whole ran the full 1.72 ms of the Hall-gain transient, and the others 75 us. CPU times are from up to eight runs sharing the 8 cores.
 
 | Phase bridge | Integration | Other change | Result |
 |---|---|---|---|
@@ -61,9 +61,9 @@ The step bench's Hall-gain transient at tt (trim code 64, its deck as the sign-o
 
 With the dac_bridge, sharp edges stopped the solver at the first step after the bias edge under gear and trapezoidal integration alike, and a PWL source with the same ramp in place of the bias bridge went through that edge. With real_to_v, edges of 0.2 ns, 1 ns and 5 ns went through it. The dac_bridge computes each output from its value at the last accepted point plus the slope times the step, and it sets a breakpoint at the end of each ramp from inside the analog call. real_to_v gives the ramp as a fixed function of time from the event. Why the dac_bridge's way stops Newton at every step size was not found in ngspice. real_to_v sets no breakpoints, so the ahead bridge is still needed to make ngspice meet each edge with a short step.
 
-The phases were then given real_to_v ramps of 5 ns (d_to_real, then real_to_v, one pair each), and the spinning transients trapezoidal integration for its fewer time points. The sign-off run of that tree (commit bcf05ba, `signoff run signoff/coilsense.toml` on a clean clone) stopped five transients. Four lay in the supply ramp, between 2.03 and 3.07 us: the channel at fast, the step bench's Hall-gain transient at slow and its step transients at tt and fast, named at xdut.xhbias.xq1 or at the plate node xplate.ai, where the start-up circuit switches. Mismatch sample 1 stopped at 0.772759 ms, the ripple1 edge at the end of a blanking. The channel at ff, 3.6 V, -40 C ran through (offset -2.50 uT, ripple 1.22 uT, supply 2.208 mA, 1,012 s, 26,929 points). Trapezoidal integration was withdrawn, since gear had passed every supply ramp of the sign-off run of dcd181e.
+The phases were then given real_to_v ramps of 5 ns (d_to_real, then real_to_v, one pair each), and the spinning transients trapezoidal integration for its fewer time points. The sign-off run of that tree (commit bcf05ba, `signoff run signoff/coilsense.toml` on a clean clone) stopped five transients. Four lay in the supply ramp, between 2.03 and 3.07 us: the channel at fast, the step bench's Hall-gain transient at slow and its step transients at tt and fast, named at xdut.xhbias.xq1 or at the plate node xplate.ai, where the start-up circuit switches. Mismatch sample 1 stopped at 0.772759 ms, the ripple edge at the end of a blanking. The channel at ff, 3.6 V, -40 C ran through (offset -2.50 uT, ripple 1.22 uT, supply 2.208 mA, 1,012 s, 26,929 points). Trapezoidal integration was withdrawn, since gear had passed every supply ramp of the sign-off run of dcd181e.
 
 With gear again and the real_to_v ramps kept (commit 3ee5bbe, the same command on a clean clone), the channel at tt ran through for the first time since the merged coil_gm (offset -1.90 uT, ripple 0.35 uT, supply 2.0975 mA, 1,184 s, 35,949 points), and so did the step bench at tt (trim code 74, gain 197.06 V/T, settle 0.139 us) and at fast (code 107, 237.50 V/T, 0.138 us). Three transients stopped instead: the channel at slow at 3.01191 us in the supply ramp, mismatch sample 1 at 0.319633 ms and the Hall-gain transient at slow at 1.06963 ms, both at half-period edges, each named at xdut.xhbias.xq1. The mismatch rows, met before, then had no value for sample 1, and the channel at ff, 3.6 V, -40 C stopped at 0.519633 ms. The phases went back to the dac_bridge in commit 675367a, so the benches are again those of the sign-off run of dcd181e, whose two stops lie only at tt.
 
 ## Where this stands
-Every change tried in three attempts (the Hall bias, the level shifters' delay lines and power-up state, the phase bridge, edge times, integration method and step limits) removed the stops it was aimed at and moved others to other edges, runs or corners. In the six sign-off runs recorded in this note, between one and five of the 14 transients stopped. The stops come at the phase edges and in the supply ramp, where the kit buffers, the level shifters and the start-up circuit switch, and they are named at the bandgap transistor because its convergence test is the tightest. No single device or source was found that causes them all. This was the third of three recorded attempts. The rows that these stops leave without a value stay on the pending list with their best figures, from the runs above.
+Every change tried in three attempts (the Hall bias, the level shifters' delay lines and power-up state, the phase bridge, edge times, integration method and step limits) removed the stops it was aimed at and moved others to other edges, runs or corners. In each sign-off run recorded in this note, between one and five of the 14 transients stopped. The stops come at the phase edges and in the supply ramp, where the kit buffers, the level shifters and the start-up circuit switch, and they are named at the bandgap transistor because its convergence test is the tightest. No single device or source was found that causes them all. This was the third of three recorded attempts. The rows that these stops leave without a value stay on the pending list with their best figures, from the runs above.
