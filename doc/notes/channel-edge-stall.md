@@ -61,7 +61,7 @@ The step bench's Hall-gain transient at tt (trim code 64, its deck as the sign-o
 
 With the dac_bridge, sharp edges stopped the solver at the first step after the bias edge under gear and trapezoidal integration alike, and a PWL source with the same ramp in place of the bias bridge went through that edge. With real_to_v, edges of 0.2 ns, 1 ns and 5 ns went through it. The dac_bridge computes each output from its value at the last accepted point plus the slope times the step, and it sets a breakpoint at the end of each ramp from inside the analog call. real_to_v gives the ramp as a fixed function of time from the event. Why the dac_bridge's way stops Newton at every step size was not found in ngspice. real_to_v sets no breakpoints, so the ahead bridge is still needed to make ngspice meet each edge with a short step.
 
-The phases were then given real_to_v ramps of 5 ns (d_to_real, then real_to_v, one pair each), and the spinning transients trapezoidal integration for its fewer time points. The sign-off run of that tree (commit bcf05ba, `signoff run signoff/coilsense.toml` on a clean clone) stopped five transients. Four lay in the supply ramp, between 2.03 and 3.07 us: the channel at fast, the step bench's Hall-gain transient at slow and its step transients at tt and fast, named at xdut.xhbias.xq1 or at the plate node xplate.ai, where the start-up circuit switches. Mismatch sample 1 stopped at 0.772759 ms, the ripple edge at the end of a blanking. The channel at ff, 3.6 V, -40 C ran through (offset -2.50 uT, ripple 1.22 uT, supply 2.208 mA, 1,012 s, 26,929 points). Trapezoidal integration was withdrawn, since gear had passed every supply ramp of the sign-off run of dcd181e.
+The phases were then given real_to_v ramps of 5 ns (d_to_real, then real_to_v, one pair each), and the spinning transients trapezoidal integration for its fewer time points. The sign-off run of that tree (commit bcf05ba, `signoff run signoff/coilsense.toml` on a clean clone) stopped five transients. Four lay in the supply ramp, between 2.03 and 3.07 us: the channel at fast, the step bench's Hall-gain transient at slow and its step transients at tt and fast, named at xdut.xhbias.xq1 or at the plate node xplate.ai, where the start-up circuit switches. Mismatch sample 1 stopped at 0.772759 ms, the ripple edge at the end of a blanking. The channel at ff, 3.6 V, -40 C ran through (offset -2.50 uT, ripple 1.22 uT, supply 2.208 mA, 1,012 s, 26,929 points). That run changed two things at once. Trapezoidal integration was withdrawn first, because gear with the dac_bridge had passed every supply ramp of the sign-off run of dcd181e.
 
 With gear again and the real_to_v ramps kept (commit 3ee5bbe, the same command on a clean clone), the channel at tt ran through for the first time since the merged coil_gm (offset -1.90 uT, ripple 0.35 uT, supply 2.0975 mA, 1,184 s, 35,949 points), and so did the step bench at tt (trim code 74, gain 197.06 V/T, settle 0.139 us) and at fast (code 107, 237.50 V/T, 0.138 us). Three transients stopped instead: the channel at slow at 3.01191 us in the supply ramp, mismatch sample 1 at 0.319633 ms and the Hall-gain transient at slow at 1.06963 ms, both at half-period edges, each named at xdut.xhbias.xq1. The mismatch rows, met before, then had no value for sample 1, and the channel at ff, 3.6 V, -40 C stopped at 0.519633 ms. The phases went back to the dac_bridge in commit 675367a, so the benches are again those of the sign-off run of dcd181e, whose two stops lie only at tt.
 

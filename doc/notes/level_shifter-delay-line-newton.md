@@ -22,4 +22,4 @@ The timing of the pairs is compared in the following table, from the scratch tes
 
 This removed the two known stops of the whole channel but not every stop at a demod edge. With coil_gm's merged extraction the sign-off run of commit 75251be stopped the channel at tt and the step bench at tt and fast, so the cells went back to l=5u in commit 1225484 (note "channel: transients stopped at a phase edge in the hall_bias bandgap"). The same note gives a reduced deck in which a pulse source drives this delay line through every edge while the dac_bridge path stops, so the device is not the whole cause.
 
-In the third attempt at these stops (note "channel: transients stopped at a phase edge in the hall_bias bandgap") the whole channel's Hall-gain deck at tt, with these cells at l=5u, stopped at the same bias edge with 1 ns and 0.2 ns dac_bridge edges but went through it with the same edges from real_to_v ramps or from a PWL source. The way the edge is brought in therefore matters as much as the device.
+In the third attempt at these stops (note "channel: transients stopped at a phase edge in the hall_bias bandgap") the whole channel's Hall-gain deck at tt, with these cells at l=5u, stopped at the same bias edge with 1 ns and 0.2 ns dac_bridge edges but went through it with the same edges from real_to_v ramps, and with 1 ns edges from a PWL source on the bias phase. The way the edge is brought in therefore matters as much as the device.
