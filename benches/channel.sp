@@ -8,7 +8,6 @@
 .include $ROOT/benches/models/coil.spice
 .include $ROOT/benches/models/fixture.spice
 .include $ROOT/benches/models/sequencer.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/channel.spice
 
 * power-up: the sequencer holds reset until 20 us
@@ -39,8 +38,10 @@ Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle fast
 +      0 0 0 0 0 0 vdd
 +      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
 
-* XSPICE devices make ngspice cut trtol to 1, which nearly doubles the steps
-.options method=gear xtrtol=7
+* XSPICE devices make ngspice cut trtol to 1, which nearly doubles the steps.
+* cshunt puts 1 fF from every node to ground, less than any drawn node
+* carries. Without it the run stopped at phase edges (timestep too small).
+.options method=gear xtrtol=7 cshunt=1e-15
 
 .control
 set num_threads=1

@@ -57,7 +57,10 @@ LEVEL_WINDOW = PERIOD
 MINUS_TIME = PLUS_TIME + LEVEL_DELAY + LEVEL_WINDOW
 END_TIME = MINUS_TIME + LEVEL_DELAY + LEVEL_WINDOW
 
-TRANSIENT_OPTIONS = ".options method=gear xtrtol=7\n"
+# 1 fF on every node in the spinning transients only, as in the channel
+# bench. In the settle run of the coil gain it moved the servo's
+# pseudo-resistor nodes by up to 1 V at -40 C and Newton then failed.
+TRANSIENT_OPTIONS = ".options method=gear xtrtol=7 cshunt=1e-15\n"
 
 COIL_GAIN_HZ = 2e5
 

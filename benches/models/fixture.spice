@@ -6,10 +6,10 @@
 * Phases held in phase 1
 * ------------------------------------------------------------------------------
 
-* sense1 high, bias and demod in phase 1, through the same kit buffers that
-* carry the sequencer outputs, and settle as settle_level gives it. The ripple
-* loop is held closed in phase 1 and not blanked, because a blanked integrator
-* has no DC path and its operating point is undefined.
+* sense1 high, bias and demod in phase 1 through kit buffers, and settle as
+* settle_level gives it. The ripple loop is held closed in phase 1 and not
+* blanked, because a blanked integrator has no DC path and its operating point
+* is undefined.
 .subckt held_phases vddl vss sense1 sense2 bias demod ripple1 ripple2 settle fast settle_level
 Xsense1  sense1  vddl vddl vss sg13g2_buf_2
 Xsense2  sense2  vss  vddl vss sg13g2_buf_2
@@ -20,22 +20,6 @@ Xripple2 ripple2 vss  vddl vss sg13g2_buf_2
 Xsettle  settle  settle_level vddl vss sg13g2_buf_2
 Xfast    fast    vss  vddl vss sg13g2_buf_2
 .ends held_phases
-
-* ------------------------------------------------------------------------------
-* Sequencer output drivers
-* ------------------------------------------------------------------------------
-
-.subckt phase_drivers vddl vss q_sense1 q_sense2 q_bias q_demod q_ripple1 q_ripple2 q_settle q_fast
-+ sense1 sense2 bias demod ripple1 ripple2 settle fast
-Xsense1  sense1  q_sense1  vddl vss sg13g2_buf_2
-Xsense2  sense2  q_sense2  vddl vss sg13g2_buf_2
-Xbias    bias    q_bias    vddl vss sg13g2_buf_2
-Xdemod   demod   q_demod   vddl vss sg13g2_buf_2
-Xripple1 ripple1 q_ripple1 vddl vss sg13g2_buf_2
-Xripple2 ripple2 q_ripple2 vddl vss sg13g2_buf_2
-Xsettle  settle  q_settle  vddl vss sg13g2_buf_2
-Xfast    fast    q_fast    vddl vss sg13g2_buf_2
-.ends phase_drivers
 
 * ------------------------------------------------------------------------------
 * ADC input

@@ -1,5 +1,5 @@
 * ==============================================================================
-* sequencer.spice    sequencer logic in Icarus, driving the phase buffers
+* sequencer.spice    sequencer logic in Icarus, driving the level shifters
 * ==============================================================================
 
 * clock of 2.56 MHz and reset made inside Icarus, released 20 us after the start
@@ -25,7 +25,16 @@ Alevel [sense1_d sense2_d bias_d demod_d ripple1_d ripple2_d settle_d fast_d]
 Aahead [ahead_d] [ahead] level
 Rahead ahead vss 1meg
 
-Xdrive vddl vss q_sense1 q_sense2 q_bias q_demod q_ripple1 q_ripple2 q_settle q_fast
-+      sense1 sense2 bias demod ripple1 ripple2 settle fast phase_drivers
+* The logic's output stage is a 1 kOhm Thevenin source from each bridge. Kit
+* buffers stood here before, and their first switching step at a phase edge
+* failed Newton at every step size down to ngspice's floor.
+Rsense1  q_sense1  sense1  1k
+Rsense2  q_sense2  sense2  1k
+Rbias    q_bias    bias    1k
+Rdemod   q_demod   demod   1k
+Rripple1 q_ripple1 ripple1 1k
+Rripple2 q_ripple2 ripple2 1k
+Rsettle  q_settle  settle  1k
+Rfast    q_fast    fast    1k
 
 .ends spinning_phases

@@ -31,12 +31,17 @@ module sequencer_clock (
     localparam real FIRST_EDGE = 100.0 + 3 * PERIOD - DELAY - LEAD;
     localparam real RELEASE    = 20000.0 - DELAY - LEAD;
 
+    // The supplies ramp up over the first 10 us. The bridges' high level is
+    // the final vddl, so the phases stay low until 12 us, after the ramp.
+    localparam real SUPPLIES_UP = 12000.0 - DELAY - LEAD;
+
     // the halves differ by 1 ps, so that the period is exact at 1 ps
     localparam real HIGH_TIME  = 195.312;
     localparam real LOW_TIME   = PERIOD - HIGH_TIME;
 
     logic clk;
     logic rst_n;
+    logic powered;
 
     // -------------------------------------------------------------------------
     // Clock and reset
@@ -63,6 +68,12 @@ module sequencer_clock (
         rst_n = 1'b1;
     end
 
+    initial begin
+        powered = 1'b0;
+        #SUPPLIES_UP;
+        powered = 1'b1;
+    end
+
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
@@ -86,17 +97,21 @@ module sequencer_clock (
     // Outputs
     // -------------------------------------------------------------------------
 
-    // ahead is high for LEAD before every change of the phases. Its bridge
-    // gives ngspice a breakpoint just ahead of each phase edge, because an
-    // edge met after a long time step stalled the channel (timestep too small).
+    // ahead is high for LEAD before every change of the phases, the edge at
+    // power-up included. Its bridge gives ngspice a breakpoint just ahead of
+    // each phase edge, because an edge met after a long time step stalled the
+    // channel (timestep too small).
+    logic [7:0] gated;
     logic [7:0] delayed;
+
+    assign gated = powered ? phases : 8'b0;
 
     initial delayed = 8'b0;
 
-    always @(phases)
-        delayed <= #(LEAD) phases;
+    always @(gated)
+        delayed <= #(LEAD) gated;
 
     assign {sense1, sense2, bias, demod, ripple1, ripple2, settle, fast} = delayed;
-    assign ahead = phases !== delayed;
+    assign ahead = gated !== delayed;
 
 endmodule
