@@ -17,7 +17,9 @@ cut of the circuits and benches, measured its blockers with short runs at tt
 on the schematic, and then worked the revised plan through by reading. A
 fourth round read the channel after its first whole-channel sign-off, ran it
 at tt, at two crossed corners and on one mismatch sample, and then worked the
-revised plan through by reading. Each finding below names the
+revised plan through by reading. A fifth round reran the channel and step
+benches with one change at a time and read the saved nodes of one solver
+stop. Each finding below names the
 failing case, its severity, the fix taken into the design or the reason for
 none, and the bench or run that covers it.
 
@@ -278,13 +280,13 @@ others from reading the revised plan and the planned faults.
        it stopped every run with the looser tolerances that would halve the
        CPU time. The same bandgap with pnpMPA stopped too.
      - high
-     - Not removed. Three recorded attempts changed the Hall bias (DAC
-       cascode, decoupled reference gate, pnpMPA), the level shifters (short
-       delay-line devices, power-up state) and the bench's phase bridge and
-       integration method. Each removed the stops it aimed at and moved others.
-       The kick load and the power-up caps stay in the design, because they
-       removed the supply-ramp stops. The rows left without a value stay on
-       the pending list with their best figures.
+     - Not in the Hall bias. Three recorded attempts changed the Hall bias
+       (DAC cascode, decoupled reference gate, pnpMPA), the level shifters
+       (short delay-line devices, power-up state) and the bench's phase
+       bridge and integration method. Each removed the stops it aimed at and
+       moved others. The kick load and the power-up caps stay in the design,
+       because they removed the supply-ramp stops. The phase-edge stops were
+       then traced to the bench's phase drivers (section 6).
      - Every transient of the sign-off, on every mismatch sample and at the
        crossed corners, must run to its end (note "channel: transients
        stopped at a phase edge in the hall_bias bandgap").
@@ -347,3 +349,51 @@ others from reading the revised plan and the planned faults.
        integrator and cuts the notch back into the response.
      - flatness rows of the model bench under that fault. The model is not
        built yet and the fault stands on the pending list.
+
+6 Findings of the fifth round
+=============================
+
+Three rounds of work had gone to solver stops at phase edges. The channel and
+step benches were run again with one change at a time, and the nodes saved
+just before one stop were read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - "timestep too small" voided one to five transients of each sign-off,
+       and every fix tried moved the stops elsewhere. The last accepted point
+       of one stop lay 2 ns into a bias ramp, with a kit buffer of the bench's
+       phase drivers just starting to switch and nothing else moving. ngspice
+       names the first node in its own order that failed, so the Hall plate
+       and the bandgap transistor were named.
+     - high
+     - The spinning transients carry 1 fF from every node to ground
+       (cshunt). The sequencer model drives each level shifter through 1 kOhm
+       from its bridge, with 5 ns edges, in place of the kit buffer, and holds
+       the phases low until the supplies are up, with ahead leading that
+       edge.
+     - every transient of the sign-off, and the channel at ff, 3.6 V, -40 C
+       and at ss, 3.0 V, 105 C, run to their end (README, sections 2 and 5).
+   * - With the stops, the gain, step, supply, offset and ripple rows at tt
+       went onto the pending list after having been met, so CI stayed green
+       while those rows had no value.
+     - high
+     - A row once met is never moved onto the pending list because a run
+       stopped. The stop is mended instead.
+     - the pending list, which no longer holds those rows.
+   * - cshunt in every analysis broke the step bench's coil-gain operating
+       point. After a 2 ms settle run with 1 fF more on each node, the servo's
+       pseudo-resistor nodes sat up to 1 V from their DC values at -40 C, and
+       Newton failed from that nodeset. In silicon those nodes take
+       milliseconds to settle after power-up at -40 C.
+     - low
+     - The node floor stays out of settle runs, operating points, .ac and
+       .noise. The output is valid 0.8 ms after reset (README, section 3),
+       and the servo's settling at power-up is for the datasheet.
+     - the step bench's coil gain at every corner. The datasheet is not
+       written yet and stands on the pending list.

@@ -235,6 +235,20 @@ because edges met after a long step stalled the solver (notes "sequencer: time
 reversal in d_cosim with the clock inside Icarus" and "sequencer: phase edges
 met after a long step").
 
+Each phase reaches its level shifter through 1 kOhm from a dac_bridge with
+5 ns edges, the logic's output stage as a Thevenin source. Kit buffers stood
+there before, and the first switching step of one at a phase edge failed
+Newton at every step size, which voided one to five transients of each
+sign-off. The bridges' high level is the final vddl, so the wrapper holds the
+phases low until 12 us, after the supply ramp, and `ahead` leads that edge
+too. The spinning transients (the channel deck and the step bench's two
+transients) also set `cshunt=1e-15`, 1 fF from every node to ground, less
+than any drawn node carries. Settle runs, operating points, .ac and .noise
+keep their nodes as drawn and the held phases their kit buffers, because
+there the added 1 fF moved the servo's pseudo-resistor nodes at the end of a
+settle run and Newton failed from them (note "channel: transients stopped at
+a phase edge in the hall_bias bandgap").
+
 The step bench takes the coil path's gain from .ac at 200 kHz at the
 operating point with settle high, where every node has a DC path, after a
 2 ms settle run from the supply ramp. With settle high the servo is a fast PI

@@ -13,11 +13,11 @@ The sign-off run of `.ci/run` on e9a4765 stopped at the same three points. The c
 
 In the sign-off run of `.ci/run` on 880b14b (fast falling at cycle 68, the ccia's fast-mode pairs, the committed hall_bias) every channel run, all five mismatch samples included, and the step bench at tt and fast ran through, but the step transient at slow (trim code 49) stopped at 0.2696 ms, a demod edge, and the channel at ff, 3.6 V, -40 C (outside the sign-off) at 1.06963 ms, both named at xdut.xhbias.xq1. The stops move with any change of the netlist or the run.
 
-## Cause
+## First causes found
 Two causes found, and not every stop is explained. The hall_bias transistor has the tightest convergence test in the channel, so it is named whenever Newton fails near it, but the two known stops came from the level shifters that the phase drivers feed. A copy of the slow step transient saved from 0.2688 ms showed the last accepted point 2.1 ns after the demod edge, before the kit buffers switched, and the failing steps went down to ngspice's minimum of 1e-17 s. The same stop then became deterministic with sharper dac_bridge edges, without the ahead bridge, or with timed pulse sources, always at the first step after a bias edge, and a deck of the phase drivers and level shifters alone reproduced it. In that deck the trigger was the hv pmos at l=5u in the delay lines of level_shifter_mbb and level_shifter_bbm (note "level_shifter: long pmos in the delay lines stopped Newton at phase edges"). A second fault lay in the supply ramp, where five of the eight level shifters came up against their inputs and flipped together in contention near 6.15 us at slow (note "level_shifter: latches powered up against their input").
 
-## Fix
-Not found yet. A second attempt gave the delay lines l=2u devices with cap_cmim loads and each level shifter two 13.5 fF caps that set its power-up state. The runs of that tree (the committed tree of ab96477 with those cells and coil_gm's schematic, `signoff sim` one bench and corner at a time) are listed below.
+## Second attempt
+The second attempt gave the delay lines l=2u devices with cap_cmim loads and each level shifter two 13.5 fF caps that set its power-up state. The runs of that tree (the committed tree of ab96477 with those cells and coil_gm's schematic, `signoff sim` one bench and corner at a time) are listed below.
 
 | Run | Result |
 |---|---|
@@ -65,5 +65,38 @@ The phases were then given real_to_v ramps of 5 ns (d_to_real, then real_to_v, o
 
 With gear again and the real_to_v ramps kept (commit 3ee5bbe, the same command on a clean clone), the channel at tt ran through for the first time since the merged coil_gm (offset -1.90 uT, ripple 0.35 uT, supply 2.0975 mA, 1,184 s, 35,949 points), and so did the step bench at tt (trim code 74, gain 197.06 V/T, settle 0.139 us) and at fast (code 107, 237.50 V/T, 0.138 us). Three transients stopped instead: the channel at slow at 3.01191 us in the supply ramp, mismatch sample 1 at 0.319633 ms and the Hall-gain transient at slow at 1.06963 ms, both at half-period edges, each named at xdut.xhbias.xq1. The mismatch rows, met before, then had no value for sample 1, and the channel at ff, 3.6 V, -40 C stopped at 0.519633 ms. The phases went back to the dac_bridge in commit 675367a, so the benches are again those of the sign-off run of dcd181e, whose two stops lie only at tt.
 
-## Where this stands
-Every change tried in three attempts (the Hall bias, the level shifters' delay lines and power-up state, the phase bridge, edge times, integration method and step limits) removed the stops it was aimed at and moved others to other edges, runs or corners. In each sign-off run recorded in this note, between one and five of the 14 transients stopped. The stops come at the phase edges and in the supply ramp, where the kit buffers, the level shifters and the start-up circuit switch, and they are named at the bandgap transistor because its convergence test is the tightest. No single device or source was found that causes them all. This was the third of three recorded attempts. The rows that these stops leave without a value stay on the pending list with their best figures, from the runs above.
+## Cause
+The saved nodes of one stop, read from a copy of the Hall-gain transient at tt with `save all` from a few us before it, showed the last accepted point 2 ns into a bias ramp, with a kit buffer's input at 0.49 V, its inner node just leaving 1.2 V and nothing else moving. Newton failed there at every step size down to ngspice's floor, so this is a Newton failure and not a truncation one. The node that ngspice names is the first in its own order that failed the test, which is why the Hall plate's inner nodes and the bandgap transistor were named. The Hall bias, the level shifters and the bridge type were not the cause, and each change to them only moved the stops. A kit buffer (sg13g2_buf_2) stood between each bridge and its level shifter, and the channel has nodes with no capacitance of their own.
+
+## Fix
+Two changes to the spinning transients, with no circuit changed.
+
+| Change | Where |
+|---|---|
+| `cshunt=1e-15` in the options of the channel deck and of the step bench's Hall-gain and step transients, 1 fF from every node to ground, less than any drawn node carries | benches/channel.sp, benches/step.py |
+| each level shifter input driven through 1 kOhm from its dac_bridge (5 ns edges), the logic's output stage as a Thevenin source, in place of the kit buffer | benches/models/sequencer.spice |
+| the phases held low until 12 us, after the 10 us supply ramp, with ahead leading that edge too | benches/models/sequencer_clock.sv |
+
+The third line is needed by the second. The bridge's high level is the final vddl, so without a buffer on vddl the phases stood at 1.2 V while vddl was still ramping, and the channel at the fast corner then stopped at 3.04 us in the supply ramp. Settle runs, operating points, .ac and .noise keep their nodes as drawn and the held phases their buffers, because there 1 fF more on the servo's pseudo-resistor nodes moved the state that a 2 ms settle run reached at -40 C by up to 1 V, and Newton failed from that nodeset.
+
+The runs that chose these changes were made on copies of commit 470b828 (10 to 14 runs sharing the 8 cores). They are listed below.
+
+| Change | Runs | Result |
+|---|---|---|
+| cshunt in every analysis | channel at tt, slow, fast, 5 samples at each, ff at 3.6 V and -40 C | all 19 ran through |
+| same | step at tt and slow | the coil gain's operating point failed after its settle run |
+| cshunt in the spinning transients only | step at tt, slow, fast | the tt Hall-gain transient stopped at 1.46924 ms, a bias edge |
+| same, and 10 kOhm with 1 pF before each kit buffer | channel at 3 corners, 5 samples, step | three stops |
+| same, and 1 kOhm sources in place of the kit buffers | channel at tt, slow, 5 samples, ff at 3.6 V and -40 C, step at tt and slow | every phase edge went through; the fast corner stopped at 3.04 us in the supply ramp |
+| same, and the phases held low until 12 us | channel at tt, slow, fast, 5 samples, ff at 3.6 V and -40 C, ss at 3.0 V and 105 C, step at tt, slow, fast | all ran through, 32,100 to 34,800 time points a channel run |
+
+The committed change (commit 082d466) was then run with `signoff sim`, four runs sharing the 8 cores. Each ran to its end.
+
+| Run | Figures | CPU and time points |
+|---|---|---|
+| channel at tt | offset -1.55 uT, ripple 0.41 uT, supply 2.0975 mA | 428 s, 33,794 points |
+| channel at ff, 3.6 V, -40 C | offset -2.28 uT, ripple 0.95 uT, supply 2.2081 mA | 7.4 min wall |
+| channel at ss, 3.0 V, 105 C | offset -1.00 uT, ripple 0.28 uT, supply 2.1249 mA | 6.5 min wall |
+| step at tt | trim code 74, gain 197.18 V/T, settle 0.1392 us | Hall gain 450 s and 40,597 points, step 365 s and 34,127 points |
+
+The channel waveform at tt was read from its record. The phases stay low through the supply ramp, settle rises at 12 us, and the output settles to its offset before the window. Why a kit buffer's first switching step failed Newton while a 1 kOhm source does not was not found in ngspice. Without the node floor the 1 kOhm sources were not tried.

@@ -76,3 +76,5 @@ The stops that a current source in place of the block still met lie in the bench
 The second attempt changed the level shifters (notes "level_shifter: latches powered up against their input" and "level_shifter: long pmos in the delay lines stopped Newton at phase edges"), which removed the two known stops but added others once coil_gm's merged extraction was in the channel, and it was not kept. The sign-off run of commit 1225484 (coil_gm's merged extraction in the channel, the former level shifters) then stopped the channel at slow at 3.07074 us, named at XQ1, and the step transient at fast at 3.04699 us, named at the Hall plate node ai, both where the start-up inverter switches in the supply ramp. The 0.6 pF on kick (XCkick, 20u x 20u cap_cmim) is in the design since commit dcd181e, alone of the first attempt's changes. `signoff sim signoff/coilsense.toml startup trim --corner tt,slow,fast` on that tree gave bias_startup 10.121 us at worst (slow, -40 C, against 10.32 us before) and trim_low, trim_high and trim_step unchanged to the printed digits. No transient of the sign-off run of dcd181e stopped in the supply ramp.
 
 The third attempt changed the sequencer model's phase bridges and the integration method of the spinning transients, with the block unchanged, and is recorded in the note "channel: transients stopped at a phase edge in the hall_bias bandgap". It did not remove the stops either.
+
+The stops were removed in the bench, not in this block (note "channel: transients stopped at a phase edge in the hall_bias bandgap", sections Cause and Fix). They started at a kit buffer's first switching step at a phase edge, and the bandgap transistor was only the first element in ngspice's order to fail the test. The block keeps its npn13G2 core, its uncascoded DAC and XCkick.
