@@ -39,8 +39,9 @@ Xdut   vdd 0 vddl sense1 sense2 bias demod ripple1 ripple2 settle fast
 +      hall_a hall_b hall_c hall_d coil_p coil_n out_p out_n channel
 
 * XSPICE devices make ngspice cut trtol to 1, which nearly doubles the steps.
-* cshunt puts 1 fF from every node to ground, less than any drawn node
-* carries. Without it the run stopped at phase edges (timestep too small).
+* cshunt puts 1 fF from every node to ground, a floor below what any drawn
+* node carries. It is kept out of settle runs and operating points, where it
+* moved the servo's pseudo-resistor nodes.
 .options method=gear xtrtol=7 cshunt=1e-15
 
 .control

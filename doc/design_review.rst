@@ -286,7 +286,7 @@ others from reading the revised plan and the planned faults.
        bridge and integration method. Each removed the stops it aimed at and
        moved others. The kick load and the power-up caps stay in the design,
        because they removed the supply-ramp stops. The phase-edge stops were
-       then traced to the bench's phase drivers (section 6).
+       then found to start at the bench's phase drivers (section 6).
      - Every transient of the sign-off, on every mismatch sample and at the
        crossed corners, must run to its end (note "channel: transients
        stopped at a phase edge in the hall_bias bandgap").
@@ -355,7 +355,8 @@ others from reading the revised plan and the planned faults.
 
 Three rounds of work had gone to solver stops at phase edges. The channel and
 step benches were run again with one change at a time, and the nodes saved
-just before one stop were read.
+just before one stop were read. The three findings are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -378,19 +379,19 @@ just before one stop were read.
        the phases low until the supplies are up, with ahead leading that
        edge.
      - every transient of the sign-off, and the channel at ff, 3.6 V, -40 C
-       and at ss, 3.0 V, 105 C, run to their end (README, sections 2 and 5).
+       and at ss, 3.0 V, 105 C, run to their end (README, section 2).
    * - With the stops, the gain, step, supply, offset and ripple rows at tt
        went onto the pending list after having been met, so CI stayed green
        while those rows had no value.
      - high
-     - A row once met is never moved onto the pending list because a run
-       stopped. The stop is mended instead.
+     - A stop is mended when it is found, and a row once met stays off the
+       pending list.
      - the pending list, which no longer holds those rows.
    * - cshunt in every analysis broke the step bench's coil-gain operating
        point. After a 2 ms settle run with 1 fF more on each node, the servo's
        pseudo-resistor nodes sat up to 1 V from their DC values at -40 C, and
-       Newton failed from that nodeset. In silicon those nodes take
-       milliseconds to settle after power-up at -40 C.
+       Newton failed from that nodeset. Those nodes are slow enough at
+       -40 C that 1 fF moves their state after 2 ms.
      - low
      - The node floor stays out of settle runs, operating points, .ac and
        .noise. The output is valid 0.8 ms after reset (README, section 3),

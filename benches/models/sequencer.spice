@@ -25,9 +25,9 @@ Alevel [sense1_d sense2_d bias_d demod_d ripple1_d ripple2_d settle_d fast_d]
 Aahead [ahead_d] [ahead] level
 Rahead ahead vss 1meg
 
-* The logic's output stage is a 1 kOhm Thevenin source from each bridge. Kit
-* buffers stood here before, and their first switching step at a phase edge
-* failed Newton at every step size down to ngspice's floor.
+* logic output stage as 1 kOhm Thevenin sources
+* A kit buffer here fails Newton at its first switching step at a phase edge,
+* at every step size, so none is used.
 Rsense1  q_sense1  sense1  1k
 Rsense2  q_sense2  sense2  1k
 Rbias    q_bias    bias    1k

@@ -33,18 +33,14 @@ is also drawn, by `layout/coil_gm.py` (section 6).
 
 ## 2 Results
 
-The figures below come from the sign-off run of commit dcd181e, `signoff run
-signoff/coilsense.toml` on a clean clone (its spec/values.csv and the command
-and post logs of each run). The channel benches simulate the schematic
-netlists, except coil_gm, which they simulate from its merged extraction
-(section 6). The later commits changed only the channel post's handling of
-repeated time points, documents and the pending list, and `.ci/run` on a
-clean clone of commit 9d98141 gave the same figures, sample 1 of the mismatch
-run included. Commits bcf05ba to 675367a changed the sequencer model and the
-integration method of the spinning transients and then restored both (note
-"channel: transients stopped at a phase edge in the hall_bias bandgap").
-Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
-that are not met or not measured are on the pending list.
+The figures below come from the sign-off run of `.ci/run` on a clean clone
+of commit 8a80cb8 (its spec/values.csv and the command and post logs of each
+run). The channel benches simulate the schematic netlists, except coil_gm,
+which they simulate from its merged extraction (section 6). Later commits
+changed only documents, comments in two bench files and the pending
+list. Where a row also runs at -40 C
+and 105 C, the worse of the two is given. Rows that are not met or not
+measured are on the pending list.
 
 The block rows are given in the following table.
 
@@ -53,7 +49,7 @@ The block rows are given in the following table.
 | trim_low | at most -25 % | -25.531 % | -25.521 % | -25.536 % | trim |
 | trim_high | at least 25 % | 25.141 % | 25.130 % | 25.148 % | trim |
 | trim_step | at most 1 % | 0.3995 % | 0.3993 % | 0.3995 % | trim |
-| bias_startup | at most 20 us | 8.96 us | 10.32 us | 7.85 us | startup |
+| bias_startup | at most 20 us | 8.43 us | 10.12 us | 7.38 us | startup |
 | servo_corner (105 C) | at most 50 Hz | 16.64 Hz | 11.58 Hz | 26.23 Hz | servo |
 | ccia_phase_margin | at least 45 deg | 61.72 | 61.49 | 61.35 | stab_ccia |
 | ccia_cm_phase_margin | at least 45 deg | 55.74 | 57.89 | 53.35 | stab_ccia |
@@ -61,8 +57,8 @@ The block rows are given in the following table.
 | inverting_cm_phase_margin | at least 45 deg | 80.48 | 81.68 | 78.75 | stab_inverting |
 | integrator_phase_margin (both modes) | at least 45 deg | 89.64 | 89.68 | 89.59 | stab_integrator |
 | integrator_cm_phase_margin (both modes) | at least 45 deg | 112.51 | 113.35 | 111.84 | stab_integrator |
-| combiner_phase_margin | at least 45 deg | 89.02 | 90.07 | 87.53 | stab_combiner |
-| combiner_cm_phase_margin | at least 45 deg | 67.55 | 70.32 | 64.15 | stab_combiner |
+| combiner_phase_margin | at least 45 deg | 89.02 | 90.07 | 87.54 | stab_combiner |
+| combiner_cm_phase_margin | at least 45 deg | 67.56 | 70.32 | 64.15 | stab_combiner |
 | servo_phase_margin | at least 45 deg | 75.41 | 66.42 | 83.07 | stab_servo |
 
 Every stability run reached its operating point by Newton or by stepping
@@ -75,43 +71,39 @@ The whole-channel rows are given in the following table.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| supply_current (tt) | at most 5.5 mA | no value | 1.583 mA | 2.933 mA | channel |
-| offset | -150 to 150 uT | no value | -1.38 uT | -2.27 uT | channel |
-| ripple | at most 100 uT | no value | 0.26 uT | 0.79 uT | channel |
-| gain_typical (tt) and gain | 190 to 210 V/T at tt, 140 to 260 V/T | no value | 165.12 V/T | 237.50 V/T | step |
-| step_settle | at most 1 us | no value | 0.143 us | 0.138 us | step |
+| supply_current (tt) | at most 5.5 mA | 2.098 mA | 1.582 mA | 2.933 mA | channel |
+| offset | -150 to 150 uT | -1.55 uT | -1.07 uT | -1.77 uT | channel |
+| ripple | at most 100 uT | 0.41 uT | 0.29 uT | 0.81 uT | channel |
+| gain_typical (tt) and gain | 190 to 210 V/T at tt, 140 to 260 V/T | 197.18 V/T | 165.20 V/T | 237.69 V/T | step |
+| step_settle | at most 1 us | 0.139 us | 0.143 us | 0.138 us | step |
 
-At tt the channel bench stopped with "timestep too small" at 0.519633 ms, a
-phase edge ("trouble with node demod"), and the step bench's Hall-gain
-transient at 69.6331 us, named at the hall_bias bandgap transistor, so the tt
-figures of both benches are missing (note "channel: transients stopped at a
-phase edge in the hall_bias bandgap"). The same benches met every row at tt
-in the sign-off run of 880b14b (offset -1.87 uT, ripple 0.37 uT, supply
-2.098 mA, gain 197.02 V/T, settle 0.138 us), with coil_gm's schematic and
-without the level shifters' power-up caps and the hall_bias kick load. With
-the circuits of dcd181e and the sequencer's phases brought in through
-real_to_v ramps in place of the dac_bridge, the sign-off run of 3ee5bbe met
-them at tt too (offset -1.90 uT, ripple 0.35 uT, supply 2.0975 mA, trim code
-74, gain 197.06 V/T, settle 0.139 us), but stopped the channel at slow in the
-supply ramp, mismatch sample 1 and the step bench at slow, so the benches
-went back to the dac_bridge. These are the best figures of the rows on the
-pending list, after three recorded attempts at the stops.
+Every transient of the run went to its end. The supply current is printed at
+every corner and judged at tt only.
 
-On the five mismatch samples at tt the offset was -20.08, 1.35, 19.74, 3.85
-and -18.98 uT and the ripple 23.10, 6.60, 3.36, 19.31 and 21.67 uT. Every
-sample ran to its end. Sample 1's record holds two time points 1e-16 s apart,
-printed as one time, which the channel post refused in that run, and its
-figures come from the same record read again by the post of the next commit,
-which keeps the later of two equal times. The trim codes were 49 at slow and
-107 at fast, with coil path gains at 200 kHz of 165.57 and 236.83 V/T and Hall
-path gains at code 64, read with the coil active, of 176.07 and 201.77 V/T.
-The 1 mT step settled at 165.42 mV at slow, and V_OH reached at most 0.310 V
-differential over the +5 mT and -5 mT levels (fast).
+The mismatch samples at tt are given in the following table.
+
+| Row | Limit | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|---|
+| offset_mismatch | -150 to 150 uT | -0.65 uT | 3.26 uT | 10.17 uT | -27.25 uT | -29.66 uT |
+| ripple_mismatch | at most 100 uT | 25.03 uT | 14.36 uT | 11.52 uT | 14.37 uT | 4.89 uT |
+
+The samples are a new draw. The 32 transistors of the kit buffers that drove
+the phases are gone from the netlist, which most likely moved the draws of
+the devices after them. The trim codes were 74 at tt, 49 at
+slow and 107 at fast, with coil path gains at 200 kHz of 197.29, 165.57 and
+236.83 V/T and Hall path gains at code 64, read with the coil active, of
+189.67, 176.17 and 201.94 V/T. The 1 mT step settled at 197.54 mV at tt,
+and V_OH reached at most 0.309 V differential over the +5 mT and -5 mT
+levels (fast).
 
 The channel bench also prints the ripple of the first and last period of its
-window. These were 0.51 and 0.14 uT at slow and 2.21 and 0.62 uT at fast. Leaving reset with 5 mT present (`make ripple-field`,
-tt, on the tree of commit 880b14b) gave 56.74 uT of ripple over the window,
-212.79 uT in its first period and 2.58 uT in its last. The ccia's fast-mode DC
+window. These were 0.91 and 0.32 uT at tt, 0.53 and 0.15 uT at slow and
+2.24 and 0.67 uT at fast. Leaving reset with 5 mT present (`make
+ripple-field`, tt, on a clone of commit 8a80cb8) gave 56.65 uT of ripple
+over the window, 212.95 uT in its first period and 2.43 uT in its last. The
+target also runs the five mismatch samples, whose ripple was 42.38 to 81.97
+uT. It ends with an error, because the offset rows read the 5 mT field as
+offset (4.53 to 4.87 mT) and miss, and only its ripple is judged. The ccia's fast-mode DC
 path clears the level that the field leaves in the ccia when settle falls,
 and what remains is the slow loop taking over from the fast one (note
 "ripple_loop: ripple after the fast mode with a field present").
@@ -156,9 +148,8 @@ started from the supply ramp from zero.
 Each block's shortest bench was run once outside CI at the crossings that
 the specification's ranges allow (`make crossed`, configuration
 `benches/crossed.toml`). The locked corners are unchanged. The block benches
-ran on a clean clone of commit 4219df8, with coil_gm extracted, while `.ci/run`
-used the same 8 cores. Under that load trim at ff, 3.6 V, -40 C had not
-finished within signoff's 30 minutes, and it was run again alone (66 s).
+ran on a copy of commit 082d466, with coil_gm extracted, and gave the same
+figures as on commit 4219df8, whose circuits and block benches are the same.
 
 | Bench and figure | ss, 3.0 V, 105 C | ff, 3.0 V, 105 C | ff, 3.6 V, -40 C | tt, wcs passives | tt, bcs passives |
 |---|---|---|---|---|---|
@@ -173,13 +164,21 @@ finished within signoff's 30 minutes, and it was run again alone (66 s).
 
 Every row was met at every crossing. Before the servo bench was seeded from
 a settle run, as stab_servo is, it fell back to the pseudo-transient at ff,
-3.6 V, -40 C and was refused (note "Coil servo: corner bench at -40 C"). The
-channel bench at ff, 3.6 V, -40 C
-(`signoff sim signoff/coilsense.toml channel --corner fast --at vdd=3.6 --at
-temp=-40 --samples 0`) ran through on a clean clone of commit 675367a, whose
-circuits and benches are those of dcd181e: offset -2.49 uT, ripple 0.98 uT,
-supply 2.2108 mA, 1,107 s of CPU and 37,254 time points. On the trees of
-880b14b and 3ee5bbe it had stopped with "timestep too small" at a phase edge.
+3.6 V, -40 C and was refused (note "Coil servo: corner bench at -40 C").
+
+The channel bench ran at two crossings on a copy of commit 082d466, whose
+circuits and benches are those of the sign-off run above (`signoff sim
+signoff/coilsense.toml channel --corner fast --at vdd=3.6 --at temp=-40
+--samples 0`, and `--corner slow --at temp=105`, four runs sharing the 8
+cores). Both ran to their end and met every channel row.
+
+| Crossing | Offset | Ripple | Supply | CPU and time points |
+|---|---|---|---|---|
+| ff, 3.6 V, -40 C | -2.28 uT | 0.95 uT | 2.2081 mA | 441 s, 34,653 points |
+| ss, 3.0 V, 105 C | -1.00 uT | 0.28 uT | 2.1249 mA | 389 s, 32,080 points |
+
+On earlier trees the channel at ff, 3.6 V, -40 C had stopped with "timestep
+too small" at a phase edge (880b14b and 3ee5bbe).
 
 ## 3 Use
 
@@ -194,10 +193,14 @@ coil_gm layout) and run the whole channel spinning at typical:
 
     make channel
 
-Each run takes about 15 minutes of CPU (section 5). After reset is released
+Each run takes about 7 minutes of CPU (section 5). After reset is released
 the sequencer holds settle for 4 spinning periods and the fast mode of the
 ripple loop for 4 more, up to 0.796 ms, so the output is valid 0.8 ms after
-reset, and the offset window runs from 0.82 ms to 1.62 ms.
+reset, and the offset window runs from 0.82 ms to 1.62 ms. That holds for the
+benches' start, a supply ramp with reset held. At -40 C the coil servo's
+pseudo-resistor nodes were still up to 1 V from their DC values at the end of
+a 2 ms settle run with 1 fF more on each node (design review, section 6), so
+after a cold power-up the coil path may need longer.
 
 Run the measurement tests and the sign-off of every configuration:
 
@@ -320,27 +323,28 @@ bench those of its settle run.
 
 | Run | tt | slow | fast | Mismatch samples 1 to 5 |
 |---|---|---|---|---|
-| channel, 1.625 ms | stopped at 0.52 ms | 836 s, 37,076 points | 749 s, 34,122 points | 767 to 889 s, 35,313 to 35,549 points |
-| step, Hall-gain transient, 1.72 ms | stopped at 0.07 ms | 837 s, 39,471 points | 807 s, 36,319 points | |
-| step, step transient, 1.65 ms | not run | 912 s, 37,283 points | 859 s, 34,548 points | |
-| held, settle run, -40 C | 669 s | 479 s | 638 s | |
-| held, settle run, 105 C | 259 s | 173 s | 299 s | |
+| channel, 1.625 ms | 386 s, 33,794 points | 441 s, 34,769 points | 433 s, 32,170 points | 392 to 483 s, 33,414 to 33,953 points |
+| step, Hall-gain transient, 1.72 ms | 419 s, 40,597 points | 438 s, 41,235 points | 430 s, 40,421 points | |
+| step, step transient, 1.65 ms | 463 s, 34,127 points | 429 s, 35,229 points | 425 s, 32,708 points | |
+| held, settle run, -40 C | 361 s | 263 s | 351 s | |
+| held, settle run, 105 C | 115 s | 76 s | 180 s | |
 
-The step bench at slow took about 31 minutes of CPU with its coil-gain runs,
-just over the aim of 30.
+Each run stays within the aim of 15 minutes of CPU, and the step bench at
+slow took at most 15.5 minutes from its first file to its last (its two
+transients 14.5 minutes of CPU), within its aim of 30.
+The spec group of the sign-off took 20.1 minutes, and the whole of `.ci/run`
+21.1 minutes with 136 minutes of user CPU time, within the aims of 45
+minutes on 8 cores and about 200 CPU-minutes.
 
-Each run's elapsed time, from the times of the files in its run folder, adds
-up to 220 minutes for signoff/coilsense.toml (channel 102, step 62, held 51,
-the block benches 6), against the budget of about 200, with the channel and
-step runs at tt stopped early (a whole run of each took about 15 and 30
-minutes at the other corners). With eight runs sharing the 8 cores, elapsed
-time is close to CPU time. The spec group took 35.4 minutes. The CPU time of
-each run, the step bench at slow and the whole are still over the plan's
-aims (pending rows long_run_cpu and signoff_time). About 1,600 of the 1,900
-accepted time points of each spinning period are steps under 1 ns at the
-four clusters of phase edges, where the kit buffers and the level shifters
-switch. The looser tolerances that would halve that stopped every channel
-run in the supply ramp (note "channel: transient too slow for CI").
+The channel runs took about 5 to 6 % fewer time points than in the sign-off
+run of dcd181e (34,100 to 37,100), where kit buffers drove the phases and no
+node had a floor. The CPU time of each transient fell by about half (from
+749 to 912 s). That is more than the time points explain. Whether the
+machine of the earlier run was slower or more loaded was not checked. In
+earlier runs about 1,600 of the 1,900 accepted time points of each spinning
+period lay at the four clusters of phase edges, and this was not counted
+again. The looser tolerances that would cut them stopped every channel run
+in the supply ramp in those runs (note "channel: transient too slow for CI").
 
 ## 6 Layout
 

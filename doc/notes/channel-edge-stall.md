@@ -69,7 +69,7 @@ With gear again and the real_to_v ramps kept (commit 3ee5bbe, the same command o
 The saved nodes of one stop, read from a copy of the Hall-gain transient at tt with `save all` from a few us before it, showed the last accepted point 2 ns into a bias ramp, with a kit buffer's input at 0.49 V, its inner node just leaving 1.2 V and nothing else moving. Newton failed there at every step size down to ngspice's floor, so this is a Newton failure and not a truncation one. The node that ngspice names is the first in its own order that failed the test, which is why the Hall plate's inner nodes and the bandgap transistor were named. The Hall bias, the level shifters and the bridge type were not the cause, and each change to them only moved the stops. A kit buffer (sg13g2_buf_2) stood between each bridge and its level shifter, and the channel has nodes with no capacitance of their own.
 
 ## Fix
-Two changes to the spinning transients, with no circuit changed.
+Three changes to the spinning transients, with no circuit changed.
 
 | Change | Where |
 |---|---|
@@ -87,7 +87,7 @@ The runs that chose these changes were made on copies of commit 470b828 (10 to 1
 | same | step at tt and slow | the coil gain's operating point failed after its settle run |
 | cshunt in the spinning transients only | step at tt, slow, fast | the tt Hall-gain transient stopped at 1.46924 ms, a bias edge |
 | same, and 10 kOhm with 1 pF before each kit buffer | channel at 3 corners, 5 samples, step | three stops |
-| same, and 1 kOhm sources in place of the kit buffers | channel at tt, slow, 5 samples, ff at 3.6 V and -40 C, step at tt and slow | every phase edge went through; the fast corner stopped at 3.04 us in the supply ramp |
+| same, and 1 kOhm sources in place of the kit buffers | channel at tt, slow, 5 samples, ff at 3.6 V and -40 C, step at tt and slow | every phase edge went through, but the fast corner stopped at 3.04 us in the supply ramp |
 | same, and the phases held low until 12 us | channel at tt, slow, fast, 5 samples, ff at 3.6 V and -40 C, ss at 3.0 V and 105 C, step at tt, slow, fast | all ran through, 32,100 to 34,800 time points a channel run |
 
 The committed change (commit 082d466) was then run with `signoff sim`, four runs sharing the 8 cores. Each ran to its end.
@@ -95,8 +95,10 @@ The committed change (commit 082d466) was then run with `signoff sim`, four runs
 | Run | Figures | CPU and time points |
 |---|---|---|
 | channel at tt | offset -1.55 uT, ripple 0.41 uT, supply 2.0975 mA | 428 s, 33,794 points |
-| channel at ff, 3.6 V, -40 C | offset -2.28 uT, ripple 0.95 uT, supply 2.2081 mA | 7.4 min wall |
-| channel at ss, 3.0 V, 105 C | offset -1.00 uT, ripple 0.28 uT, supply 2.1249 mA | 6.5 min wall |
+| channel at ff, 3.6 V, -40 C | offset -2.28 uT, ripple 0.95 uT, supply 2.2081 mA | 441 s, 34,653 points |
+| channel at ss, 3.0 V, 105 C | offset -1.00 uT, ripple 0.28 uT, supply 2.1249 mA | 389 s, 32,080 points |
 | step at tt | trim code 74, gain 197.18 V/T, settle 0.1392 us | Hall gain 450 s and 40,597 points, step 365 s and 34,127 points |
 
-The channel waveform at tt was read from its record. The phases stay low through the supply ramp, settle rises at 12 us, and the output settles to its offset before the window. Why a kit buffer's first switching step failed Newton while a 1 kOhm source does not was not found in ngspice. Without the node floor the 1 kOhm sources were not tried.
+The channel waveform at tt was read from its record. The phases stay low through the supply ramp, settle rises at 12 us, and the output settles to its offset before the window. Why a kit buffer's first switching step failed Newton while a 1 kOhm source does not was not found in ngspice, so the cause above is where the stops start, not their mechanism. Without the node floor the 1 kOhm sources were not tried.
+
+The sign-off run of `.ci/run` on a clean clone of commit 8a80cb8 then ran every transient to its end, the channel at three corners and on five mismatch samples and the step bench at three corners, and met every row that those benches judge (README, section 2).

@@ -29,3 +29,5 @@ On commit 880b14b, where the channel benches simulate coil_gm's schematic again,
 With 5 mT present the window now meets the specification's 100 uT. The ccia's mean was 3.0 mV over the period before the window and stays within 0.25 mV through it. What is left is the step when fast falls: 200 mV at the inverting stage in the window's first period, which decays with the slow loop's own time constant of about 0.17 ms (111, 62, 34 and 18 mV in the periods after). It no longer comes from the ccia, and the first period alone still exceeds 100 uT.
 
 Without a field, the same bench with the first cut of the fast-mode pairs (their own middle nodes and an nmos switch, note "ccia: operating point with the fast-mode pairs"; `signoff sim signoff/coilsense.toml channel --corner tt --samples 0`, 1336 s of CPU) gave an offset of -1.89 uT and 0.35 uT of ripple, against 1.09 uT of ripple before. The same run with the final cell did not finish within signoff's 30 minutes on a loaded machine and gave no value, so the no-field figures of the final cell are still to be taken.
+
+On a clone of commit 8a80cb8, with the phases driven through 1 kOhm and the 1 fF node floor, the same command gave 56.65 uT over the window, 212.95 uT in its first period and 2.43 uT in its last (552 s of CPU and 49,331 time points), and 42.38 to 81.97 uT on the five mismatch samples that the target also runs.
