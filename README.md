@@ -37,10 +37,9 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone
 of commit 8a80cb8 (its spec/values.csv and the command and post logs of each
 run). The channel benches simulate the schematic netlists, except coil_gm,
 which they simulate from its merged extraction (section 6). Later commits
-changed only documents, comments in two bench files and the pending
-list. Where a row also runs at -40 C
-and 105 C, the worse of the two is given. Rows that are not met or not
-measured are on the pending list.
+changed only documents, comments in two bench files and the pending list.
+Where a row also runs at -40 C and 105 C, the worse of the two is given. Rows
+that are not met or not measured are on the pending list.
 
 The block rows are given in the following table.
 
