@@ -335,7 +335,7 @@ The spec group of the sign-off took 20.1 minutes, and the whole of `.ci/run`
 21.1 minutes with 136 minutes of user CPU time, within the aims of 45
 minutes on 8 cores and about 200 CPU-minutes.
 
-The channel runs took about 5 to 6 % fewer time points than in the sign-off
+The channel runs took about 4 to 6 % fewer time points than in the sign-off
 run of dcd181e (34,100 to 37,100), where kit buffers drove the phases and no
 node had a floor. The CPU time of each transient fell by about half (from
 749 to 912 s). That is more than the time points explain. Whether the

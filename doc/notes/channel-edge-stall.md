@@ -66,7 +66,7 @@ The phases were then given real_to_v ramps of 5 ns (d_to_real, then real_to_v, o
 With gear again and the real_to_v ramps kept (commit 3ee5bbe, the same command on a clean clone), the channel at tt ran through for the first time since the merged coil_gm (offset -1.90 uT, ripple 0.35 uT, supply 2.0975 mA, 1,184 s, 35,949 points), and so did the step bench at tt (trim code 74, gain 197.06 V/T, settle 0.139 us) and at fast (code 107, 237.50 V/T, 0.138 us). Three transients stopped instead: the channel at slow at 3.01191 us in the supply ramp, mismatch sample 1 at 0.319633 ms and the Hall-gain transient at slow at 1.06963 ms, both at half-period edges, each named at xdut.xhbias.xq1. The mismatch rows, met before, then had no value for sample 1, and the channel at ff, 3.6 V, -40 C stopped at 0.519633 ms. The phases went back to the dac_bridge in commit 675367a, so the benches are again those of the sign-off run of dcd181e, whose two stops lie only at tt.
 
 ## Cause
-The saved nodes of one stop, read from a copy of the Hall-gain transient at tt with `save all` from a few us before it, showed the last accepted point 2 ns into a bias ramp, with a kit buffer's input at 0.49 V, its inner node just leaving 1.2 V and nothing else moving. Newton failed there at every step size down to ngspice's floor, so this is a Newton failure and not a truncation one. The node that ngspice names is the first in its own order that failed the test, which is why the Hall plate's inner nodes and the bandgap transistor were named. The Hall bias, the level shifters and the bridge type were not the cause, and each change to them only moved the stops. A kit buffer (sg13g2_buf_2) stood between each bridge and its level shifter, and the channel has nodes with no capacitance of their own.
+At the fifth round of the design review (design review, section 6), the saved nodes of one stop were read from a copy of the Hall-gain transient at tt with `save all` from a few us before it. They showed the last accepted point 2 ns into a bias ramp, with a kit buffer's input at 0.49 V, its inner node just leaving 1.2 V and nothing else moving. Newton failed there at every step size down to ngspice's floor, so this is a Newton failure and not a truncation one. The node that ngspice names is the first in its own order that failed the test, which is why the Hall plate's inner nodes and the bandgap transistor were named. The Hall bias, the level shifters and the bridge type were not the cause, and each change to them only moved the stops. A kit buffer (sg13g2_buf_2) stood between each bridge and its level shifter, and the channel has nodes with no capacitance of their own.
 
 ## Fix
 Three changes to the spinning transients, with no circuit changed.
@@ -79,7 +79,7 @@ Three changes to the spinning transients, with no circuit changed.
 
 The third line is needed by the second. The bridge's high level is the final vddl, so without a buffer on vddl the phases stood at 1.2 V while vddl was still ramping, and the channel at the fast corner then stopped at 3.04 us in the supply ramp. Settle runs, operating points, .ac and .noise keep their nodes as drawn and the held phases their buffers, because there 1 fF more on the servo's pseudo-resistor nodes moved the state that a 2 ms settle run reached at -40 C by up to 1 V, and Newton failed from that nodeset.
 
-The runs that chose these changes were made on copies of commit 470b828 (10 to 14 runs sharing the 8 cores). They are listed below.
+The runs that chose these changes were made at the same review, on copies of commit 470b828 (`signoff sim`, 10 to 14 runs sharing the 8 cores), and were not repeated here. They are listed below.
 
 | Change | Runs | Result |
 |---|---|---|

@@ -15,4 +15,4 @@ With both level shifter changes (notes "level_shifter: latches powered up agains
 
 Trapezoidal integration in place of gear took 25,886 time points for the channel at tt (`signoff sim`, commit 74530cc with only the method changed), where gear runs of the channel took 34,000 to 37,000 at every corner, and 27,658 for the step bench's Hall-gain transient at tt. It ran through both at tt. In the sign-off run of bcf05ba, which also brought the phases in through real_to_v ramps, four transients stopped in the supply ramp, between 2.03 and 3.07 us (the channel at fast, the Hall-gain transient at slow, the step transients at tt and fast). With real_to_v and gear (3ee5bbe) one transient stopped in the ramp, and with the dac_bridge and gear (dcd181e) none. The two changes were not run apart in a sign-off run, so the spinning transients stay on gear (note "channel: transients stopped at a phase edge in the hall_bias bandgap").
 
-In the sign-off run of `.ci/run` on a clean clone of commit 8a80cb8, with the phases driven through 1 kOhm and a 1 fF node floor in the spinning transients (note "channel: transients stopped at a phase edge in the hall_bias bandgap"), every channel and step transient took 386 to 483 s of CPU and 32,170 to 41,235 time points, the spec group 20.1 minutes and the whole of `.ci/run` 21.1 minutes with 136 minutes of user CPU time. These are within the plan's aims. The time points fell by about 5 to 6 % against the run of dcd181e, and the CPU time of each transient by about half, which the time points do not explain and which was not looked into.
+In the sign-off run of `.ci/run` on a clean clone of commit 8a80cb8, with the phases driven through 1 kOhm and a 1 fF node floor in the spinning transients (note "channel: transients stopped at a phase edge in the hall_bias bandgap"), every channel and step transient took 386 to 483 s of CPU and 32,170 to 41,235 time points, the spec group 20.1 minutes and the whole of `.ci/run` 21.1 minutes with 136 minutes of user CPU time. These are within the plan's aims. The time points fell by about 4 to 6 % against the run of dcd181e, and the CPU time of each transient by about half, which the time points do not explain and which was not looked into.
